@@ -1,0 +1,46 @@
+.subckt column_logic_cosim cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 tdc_rst arm d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range vddd vssd supply={vddl}
+
+* INPUT BUFFERS
+Xin_cnt_clk cnt_clk_buffered cnt_clk vddd vssd sg13g2_buf_1
+Xin_row_sync row_sync_buffered row_sync vddd vssd sg13g2_buf_1
+Xin_rst_n rst_n_buffered rst_n vddd vssd sg13g2_buf_1
+Xin_qa qa_buffered qa vddd vssd sg13g2_buf_1
+Xin_qb qb_buffered qb vddd vssd sg13g2_buf_1
+Xin_q16 q16_buffered q16 vddd vssd sg13g2_buf_1
+Xin_q15 q15_buffered q15 vddd vssd sg13g2_buf_1
+Xin_q14 q14_buffered q14 vddd vssd sg13g2_buf_1
+Xin_q13 q13_buffered q13 vddd vssd sg13g2_buf_1
+Xin_q12 q12_buffered q12 vddd vssd sg13g2_buf_1
+Xin_q11 q11_buffered q11 vddd vssd sg13g2_buf_1
+Xin_q10 q10_buffered q10 vddd vssd sg13g2_buf_1
+Xin_q9 q9_buffered q9 vddd vssd sg13g2_buf_1
+Xin_q8 q8_buffered q8 vddd vssd sg13g2_buf_1
+Xin_q7 q7_buffered q7 vddd vssd sg13g2_buf_1
+Xin_q6 q6_buffered q6 vddd vssd sg13g2_buf_1
+Xin_q5 q5_buffered q5 vddd vssd sg13g2_buf_1
+Xin_q4 q4_buffered q4 vddd vssd sg13g2_buf_1
+Xin_q3 q3_buffered q3 vddd vssd sg13g2_buf_1
+Xin_q2 q2_buffered q2 vddd vssd sg13g2_buf_1
+Xin_q1 q1_buffered q1 vddd vssd sg13g2_buf_1
+
+* INPUT BRIDGES
+* Both thresholds sit at half the supply, so no input is ever unknown. An unknown clock would give the
+* logic a second rising edge on its way from 0 through x to 1.
+Ainputs [cnt_clk_buffered row_sync_buffered rst_n_buffered qa_buffered qb_buffered q16_buffered q15_buffered q14_buffered q13_buffered q12_buffered q11_buffered q10_buffered q9_buffered q8_buffered q7_buffered q6_buffered q5_buffered q4_buffered q3_buffered q2_buffered q1_buffered]
++ [cnt_clk_digital row_sync_digital rst_n_digital qa_digital qb_digital q16_digital q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital] logic_in
+.model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=1p fall_delay=1p
+
+* LOGIC
+Alogic [cnt_clk_digital row_sync_digital rst_n_digital qa_digital qb_digital q16_digital q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital]
++ [tdc_rst_digital arm_digital d10_digital d9_digital d8_digital d7_digital d6_digital d5_digital d4_digital d3_digital d2_digital d1_digital d0_digital valid_digital flag_digital over_range_digital] column_logic_vvp
+.model column_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic.vvp"] delay=1p
+
+* OUTPUT BRIDGES
+Aoutputs [tdc_rst_digital arm_digital d10_digital d9_digital d8_digital d7_digital d6_digital d5_digital d4_digital d3_digital d2_digital d1_digital d0_digital valid_digital flag_digital over_range_digital]
++ [tdc_rst_bridged arm_bridged d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range] logic_out
+.model logic_out dac_bridge out_low=0 out_high={supply} t_rise=20p t_fall=20p
+
+* LATCH CONTROL BUFFERS
+Xout_tdc_rst tdc_rst tdc_rst_bridged vddd vssd sg13g2_buf_1
+Xout_arm arm arm_bridged vddd vssd sg13g2_buf_1
+.ends
