@@ -1,0 +1,115 @@
+delay chain span and integral error, loaded by the tap latches
+
+* SUPPLIES AND BIAS
+* The supply ramps from zero so that the operating point is trivial at every corner. The start edge
+* waits 20 ns, for the mirror leg to settle and for the power-up state to clear stage by stage.
+.param vc=0.5
+Vvddl vddl 0 pwl(0 0 1n {vddl})
+Vctrl vctrl_src 0 {vc}
+Rctrl vctrl_src vctrl 10k
+Cctrl vctrl 0 50f
+
+* START EDGE
+* The down-shifter makes start from a 2 ns comparator edge on the 3.3 V supply, through the output
+* stage's resistance.
+Vvdda vdda 0 pwl(0 0 1n {vdd})
+Vin in_src 0 pwl(0 0 20n 0 22n {vdd} 32n {vdd} 34n 0)
+Rin in_src in 5k
+Xds in start vddl 0 downshifter
+
+* DEVICES
+Xchain start vctrl tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 vddl 0 delay_chain
+Xlatch tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 start 0 vddl 0 vddl
++ q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 qa qb vddl 0 tap_latches
+
+* LOGIC INPUT LOADS
+Xb1 l1 q1 vddl 0 sg13g2_buf_1
+Xb2 l2 q2 vddl 0 sg13g2_buf_1
+Xb3 l3 q3 vddl 0 sg13g2_buf_1
+Xb4 l4 q4 vddl 0 sg13g2_buf_1
+Xb5 l5 q5 vddl 0 sg13g2_buf_1
+Xb6 l6 q6 vddl 0 sg13g2_buf_1
+Xb7 l7 q7 vddl 0 sg13g2_buf_1
+Xb8 l8 q8 vddl 0 sg13g2_buf_1
+Xb9 l9 q9 vddl 0 sg13g2_buf_1
+Xb10 l10 q10 vddl 0 sg13g2_buf_1
+Xb11 l11 q11 vddl 0 sg13g2_buf_1
+Xb12 l12 q12 vddl 0 sg13g2_buf_1
+Xb13 l13 q13 vddl 0 sg13g2_buf_1
+Xb14 l14 q14 vddl 0 sg13g2_buf_1
+Xb15 l15 q15 vddl 0 sg13g2_buf_1
+Xb16 l16 q16 vddl 0 sg13g2_buf_1
+Xba la qa vddl 0 sg13g2_buf_1
+Xbb lb qb vddl 0 sg13g2_buf_1
+
+.csparam vhalf={vddl/2}
+.csparam vtop={vddl}
+
+.control
+save start xchain.rstop tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
+
+* VCTRL SEARCH
+* A fixed count of bisection steps on vctrl, each a short transient to the end of the span.
+let lo = 0.45
+let hi = vtop
+let vbest = -1
+let k = 0
+while k < 10
+  let mid = (lo + hi) / 2
+  alterparam vc = $&mid
+  reset
+  tran 100p 31n
+  meas tran tin when v(xchain.rstop)=vhalf rise=1 td=19.5n
+  let vend = v(tap16)[length(v(tap16)) - 1]
+  if vend > vhalf
+    meas tran tend when v(tap16)=vhalf rise=1 td=19.5n
+    if tend - tin > 8n
+      let lo = mid
+    else
+      let hi = mid
+    end
+  else
+    let lo = mid
+  end
+  destroy all
+  let k = k + 1
+end
+let vfound = (lo + hi) / 2
+
+* FINAL RUN
+alterparam vc = $&vfound
+reset
+tran 100p 46n
+meas tran tstart when v(start)=vhalf rise=1 td=19.5n
+meas tran tin when v(xchain.rstop)=vhalf rise=1 td=19.5n
+let t = vector(16)
+let k = 1
+while k <= 16
+  let tk = -1
+  meas tran tk when v(tap$&k)=vhalf rise=1 td=19.5n
+  if tk < 0
+    echo "error: tap $&k never rose"
+    quit 1
+  end
+  let t[k - 1] = tk
+  let k = k + 1
+end
+let span = t[15] - tin
+let ideal = tin + (vector(16) + 1) * span / 16
+let inl = vecmax(abs(t - ideal))
+meas tran tfall when v(start)=vhalf fall=1 td=31n
+let tclear = -1
+meas tran tclear when v(tap16)=vhalf fall=1 td=31n
+if tclear < 0
+  echo "error: tap 16 never cleared"
+  quit 1
+end
+let inl_ps = inl * 1e12
+let vctrl_v = vfound
+let span_ns = span * 1e9
+let replica_ps = (tin - tstart) * 1e12
+let clear_ns = (tclear - tfall) * 1e9
+echo "bench: delay chain after the down-shifter, loaded by the tap latches, vctrl searched"
+print inl_ps vctrl_v span_ns replica_ps clear_ns
+.endc
+.end

@@ -1,0 +1,177 @@
+Column ADC, one correlated double sampled row with the logic in d_cosim
+
+.include cells/column.sp
+.include sim/column_logic_cosim.sp
+
+* ROW SETTINGS
+* The row starts at t0, after the previous row's conversion has flipped the comparator.
+.param t0=160n lsb={1.0/2048} slope={lsb/0.5n}
+.param vaz=1.0 vdip=0.4 vrst=2.0 vcm=1.5 ibias_set=0.5u
+.param vpix_sig={vrst - level*lsb}
+.param vtop={vaz - 16*lsb + 1.0}
+.param vstart={vaz - 48*lsb} vend={vaz - 48*lsb + 1040n*slope}
+* Chain control per corner, from the chain testbench's search at each supply
+.param vctrl_set={vddl < 1.14 ? 0.7542 : (vddl > 1.26 ? 0.6280 : 0.6620)}
+
+* SUPPLIES
+* vddd feeds only the logic boundary buffers, so it stays out of the column power. The 1.2 V supplies
+* rise in the first nanosecond because the operating point with every latch powered fails at ss_cold.
+* vdda is on from the start, because the comparator's cascode bias charges its 0.5 pF hold capacitor
+* from 0.5 uA and would still be settling during the row.
+VDDA vdda 0 {vdd}
+VDDL vddl 0 pwl(0 0 1n {vddl})
+VDDD vddd 0 pwl(0 0 1n {vddl})
+IBIAS vdda ibias_in {ibias_set}
+Ribias ibias_in ibias 1k
+
+* RAMP
+Vramp ramp_src 0 pwl(0 {vaz} 50n {vaz} 55n {vtop} {t0-16n} {vtop} {t0-14n} {vaz}
++ {t0+608n} {vaz} {t0+610n} {vaz-vdip} {t0+622n} {vaz-vdip} {t0+624n} {vstart} {t0+1664n} {vend}
++ {t0+1666n} {vaz-vdip} {t0+1678n} {vaz-vdip} {t0+1680n} {vstart} {t0+2720n} {vend} {t0+2722n} {vaz})
+* The ramp and pixel drivers must match. The dip's return edge drives about 1 pF of C1 and C2 in
+* series between them, and any difference of the two impedances kicks inn across the trip.
+Rramp ramp_src ramp 1k
+
+* PIXEL
+Vpix pix_src 0 pwl(0 {vpix_sig} {t0} {vpix_sig} {t0+2n} {vrst} {t0+1664n} {vrst} {t0+1666n} {vpix_sig})
+Rpix pix_src pix 1k
+
+* REFERENCES
+Vcm vcm_src 0 {vcm}
+Rcm vcm_src vcm_ref 1k
+Vctrl vctrl_src 0 {vctrl_set}
+Rctrl vctrl_src vctrl 10k
+
+* AUTO-ZERO CONTROLS
+* The prefix closes both loops at the operating point, opens them at 40 ns and lets the ramp flip the comparator.
+Vaz1 az1_src 0 pwl(0 {vdd} 40n {vdd} 42n 0 {t0} 0 {t0+2n} {vdd} {t0+600n} {vdd} {t0+602n} 0)
+Vaz1b az1b_src 0 pwl(0 0 40n 0 42n {vdd} {t0} {vdd} {t0+2n} 0 {t0+600n} 0 {t0+602n} {vdd})
+Vaz2 az2_src 0 pwl(0 {vdd} 46n {vdd} 48n 0 {t0} 0 {t0+2n} {vdd} {t0+606n} {vdd} {t0+608n} 0)
+Vaz2b az2b_src 0 pwl(0 0 46n 0 48n {vdd} {t0} {vdd} {t0+2n} 0 {t0+606n} 0 {t0+608n} {vdd})
+Raz1 az1_src az1 1k
+Raz1b az1b_src az1b 1k
+Raz2 az2_src az2 1k
+Raz2b az2b_src az2b 1k
+
+* CLOCKS
+* Rising edges cross mid-supply at 16p ns (CNT_CLK) and 16p + 8 ns (CNT_CLKb).
+Vclk clk_src 0 pulse(0 {vddl} 15.95n 100p 100p 7.9n 16n)
+Vclkb clkb_src 0 pulse(0 {vddl} 7.95n 100p 100p 7.9n 16n)
+Rclk clk_src cnt_clk 100
+Rclkb clkb_src cnt_clkb 100
+Vsync sync_src 0 pwl(0 0 {t0+2n} 0 {t0+2.1n} {vddl} {t0+20n} {vddl} {t0+20.1n} 0)
+Rsync sync_src row_sync 100
+Vrst rst_src 0 pwl(0 0 5n 0 5.1n {vddl})
+Rrst rst_src rst_n 100
+
+* COLUMN AND LOGIC
+Xcol ramp pix vcm_ref az1 az1b az2 az2b ibias vctrl cnt_clk cnt_clkb arm tdc_rst
++ q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 qa qb out start vdda vddl 0 column
+Xlogic cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 tdc_rst arm
++ d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range vddd 0 column_logic_cosim
+
+* reltol 1e-3 gives the same codes as 1e-4 and moves the flip times by under 10 ps, in 60 % of the CPU.
+* Trapezoidal steps were faster still but stopped on 'timestep too small' at the flip in some
+* mismatch samples.
+.options reltol=1e-3
+.tran 1n {t0+2750n}
+.csparam t0={t0} level={level} vdd={vdd} vddl={vddl}
+
+.control
+save v(out) v(start) v(qa) v(qb) v(xcol.tap16) i(VDDA) i(VDDL) v(valid) v(flag) v(over_range)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
++ v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16)
+run
+
+let half = vddl/2
+let halfa = vdd/2
+let tconv1 = t0 + 640e-9
+let tconv2 = t0 + 1696e-9
+let tend = t0 + 2736e-9
+
+* OUTPUT CODE
+let tread = t0 + 2744e-9
+let dout = 0
+let weight = 1
+foreach b 0 1 2 3 4 5 6 7 8 9 10
+  meas tran vbit find v(d$b) at=$&tread
+  if vbit gt half
+    let dout = dout + weight
+  end
+  let weight = 2*weight
+end
+meas tran vvalid find v(valid) at=$&tread
+meas tran vflag find v(flag) at=$&tread
+meas tran vover find v(over_range) at=$&tread
+let code_error = abs(dout - level)
+let row_valid = vvalid gt half
+let row_flag = vflag gt half
+let row_over = vover gt half
+echo "code_error_lsb = $&code_error"
+echo "code_lsb = $&dout"
+echo "valid = $&row_valid"
+echo "flag = $&row_flag"
+echo "over_range = $&row_over"
+
+* POWER OF THE ANALOG SUPPLIES
+meas tran ia avg i(VDDA) from=$&t0 to=$&tend
+meas tran il avg i(VDDL) from=$&t0 to=$&tend
+let power = -(ia*vdd + il*vddl)*1e6
+echo "analog_power_uw = $&power"
+
+* TRIP DELAYS
+* Trip points: the ramp is back at its auto-zero level 8 ns after each conversion start, plus the level on signal.
+let tfrom1 = t0 + 624e-9
+let tfrom2 = t0 + 1680e-9
+meas tran tflip_rst when v(out)=$&halfa rise=1 from=$&tfrom1
+meas tran tflip_sig when v(out)=$&halfa rise=1 from=$&tfrom2
+let delay_rst = (tflip_rst - tconv1 - 8e-9)*1e9
+let delay_sig = (tflip_sig - tconv2 - 8e-9 - level*0.5e-9)*1e9
+let flip_error = (tflip_sig - tflip_rst - 1056e-9 - level*0.5e-9)*1e12
+echo "trip_delay_rst_ns = $&delay_rst"
+echo "trip_delay_sig_ns = $&delay_sig"
+echo "flip_ps = $&flip_error"
+
+* CODES FROM THE LATCHES
+* Each conversion's code is rebuilt from its stopping edge and the frozen taps, beside the logic's own.
+let qs = v(qa) + v(qb)
+meas tran tstop_rst when qs=$&half rise=1 from=$&tconv1
+meas tran tstop_sig when qs=$&half rise=1 from=$&tconv2
+let edge_rst = 8e-9*floor((tstop_rst - tconv1 - 50e-12)/8e-9)
+let edge_sig = 8e-9*floor((tstop_sig - tconv2 - 50e-12)/8e-9)
+let tq_rst = t0 + 1678e-9
+let tq_sig = t0 + 2734e-9
+let n_rst = 0
+let n_sig = 0
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran qbit_rst find v(q$i) at=$&tq_rst
+  meas tran qbit_sig find v(q$i) at=$&tq_sig
+  if qbit_rst gt half
+    let n_rst = n_rst + 1
+  end
+  if qbit_sig gt half
+    let n_sig = n_sig + 1
+  end
+end
+let d_rst = edge_rst/0.5e-9 - n_rst
+let d_sig = edge_sig/0.5e-9 - n_sig
+let stop_edge_rst = edge_rst*1e9
+let stop_edge_sig = edge_sig*1e9
+echo "d_rst = $&d_rst"
+echo "d_sig = $&d_sig"
+echo "stop_edge_rst_ns = $&stop_edge_rst"
+echo "stop_edge_sig_ns = $&stop_edge_sig"
+
+* CLEARING BEFORE THE SIGNAL CONVERSION
+let tclear = t0 + 1690e-9
+meas tran vstart_clear find v(start) at=$&tclear
+meas tran vtap16_clear find v(xcol.tap16) at=$&tclear
+let start_low = vstart_clear lt half
+let tap16_low = vtap16_clear lt half
+echo "start_low_1690 = $&start_low"
+echo "tap16_low_1690 = $&tap16_low"
+
+* CPU OF THIS ROW
+rusage time tranpoints
+.endc
+.end
