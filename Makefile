@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIG := signoff/column_adc.toml
+CORNER ?= tt
+BENCH ?= column
+
+.PHONY: all column sim rtl tables pytest signoff test clean
+
+all: column
+
+column: rtl
+	signoff sim $(CONFIG) column --corner $(CORNER)
+
+# One testbench at one corner, as in: make sim BENCH=chain CORNER=ss_cold
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+build/rtl/column_logic.vvp: rtl/column_logic.sv rtl/column_logic_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+rtl: build/rtl/column_logic.vvp
+
+tables:
+	$(PYTHON) tools/gmid_tables.py --jobs 2
+	$(PYTHON) tools/delay_table.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan of the column was reviewed before any circuit was drawn, by reading and hand calculation only.
+Each finding below came with a failing case, and the plan was changed before design work started.
+No limit of the specification was eased. A second reading of the plan later added the cases S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The reset conversion started from near balance after auto-zero and the signal conversion from
+       OPA1's clip, so the trip delays differed by 6 to 47 ns at tt and CDS left 12 to 94 LSB. A dark
+       row was still flipped at 1696 ns.
+     - breaks the function rows
+     - The ramp dips below its auto-zero level for 16 ns before each conversion, so both conversions
+       cross from OPA1's low clip. Stage swings are clamped.
+     - column testbench at levels 0, 16, 48, 1024 and 1840, printing each conversion's trip delay
+   * - R2
+     - The stop path (flip-flop, OR gate, latch-clock buffer) was about 0.5 ns slower than the chain
+       input, so every flip within about 1 ns of an edge collapsed onto the edge code.
+     - breaks edge_codes
+     - The chain input passes through a replica of the stop path.
+     - edge testbench, flips 50 ps before a CNT_CLK and a CNT_CLKb edge
+   * - R3
+     - A row near full scale is stopped by the last CNT_CLK edge (k = 64), which the logic never read,
+       and closing auto-zero could clear the stop flip-flops.
+     - breaks the function row at 1840 LSB
+     - The counter holds 0 to 64, each conversion is read one clock after its end, and qa, qb and q
+       are held until tdc_rst.
+     - column testbench at 1840 LSB printing D_rst, D_sig and the stopping edges
+   * - R4
+     - An output inverter coupled through a capacitor rests at its threshold and draws 10 to 30 uA.
+     - breaks analog_power
+     - DC-coupled output stage with a bounded static current, power averaged over the whole row.
+     - column testbench at tt, analog_power_uw
+   * - R5
+     - The spread budget left out the rounding of two randomly placed flips (0.41 LSB), so 1 pF
+       capacitors gave 0.70 LSB sigma.
+     - erodes mismatch_spread
+     - C1 = C2 = 2 pF.
+     - spread testbench, 24 mismatch samples, flip time printed beside the code
+   * - R6
+     - An OPA1 cross-coupled load ratio above one makes OPA1 bistable once az1 opens, and such
+       columns read D_rst = 0.
+     - breaks function under mismatch
+     - OPA1's ratio stays below one and the dip drives OPA1 low.
+     - autozero testbench (out low at 640 ns), stability testbench, spread samples
+   * - R7
+     - A 16-row staircase as one transient runs 16 minutes a corner on one thread.
+     - erodes the CI time aim
+     - One level per run through the parameter level, each row budgeted at 60 s of CPU.
+     - CPU time of one column row recorded in the design notes
+   * - R8
+     - Recovery, down-shifter and chain clearing needed 34 ns of the 32 ns between conversions.
+     - erodes margin
+     - The dip un-flips the comparator within a few ns, start low and the chain clear by 1690 ns.
+     - column testbench, start_low_1690 and tap16_low_1690
+   * - S1
+     - The routed counter's clock arrives 0.5 ns late, so at the stopping CNT_CLK edge it already sees
+       qa high and counts k - 1, which is 32 LSB low. The d_cosim logic has no clock tree and passes.
+     - breaks the built column
+     - The flow must constrain qa, qb and q as inputs launched by their own clocks, with minimum and
+       maximum delays from tap_latches simulations at the slow and fast corners.
+     - not built yet, listed in signoff/pending until the logic flow exists
+   * - S2
+     - With a 16 LSB hold after the dip, OPA1 leaves its clip before one conversion and not the other,
+       so the dark row flips 0.8 ns early against reset.
+     - breaks the 50 ps delay budget
+     - Both dips end 16 ns before their conversion, and the conversion slope starts 48 LSB below the
+       auto-zero level with no hold. OPA1's clip range lies within those 48 LSB.
+     - column testbench, trip_delay_rst_ns and trip_delay_sig_ns at each level

@@ -1,0 +1,73 @@
+# jascolumnslope
+
+jascolumnslope is an 11-bit column-parallel single-slope ADC for high-frame-rate CMOS image sensors
+in IHP SG13G2, designed at transistor level. A row is converted with digital correlated double sampling
+in 2.72 us from a 62.5 MHz counter clock. Six coarse counter bits come first, then a half-period bit
+taken from the CNT_CLK/CNT_CLKb pair, and a 16-stage current-starved delay chain of 500 ps stages
+splits the remaining 8 ns half period (differential-clocks-assisted TDC interpolation). One LSB is
+500 ps in time and 488 uV at the ramp input (1.0 V over 2048 LSB).
+
+```
+ ramp ──C1──┐                3.3 V                               1.2 V
+ pix  ──C2──┼─ inn ─┐                              ┌──────────────────────────────────────────┐
+ vcm_ref─C3─── inp ─┴─ OPA1 ═Cc═ OPA2 ─ out stage ─┼─ down-shifter ─ start ─ stop-path replica ─┼─ 16-stage chain ── tap<16:1>
+       az1 switches     az2 switches               │                           vctrl ───────┘        │
+                                                   │  start, arm, cnt_clk, cnt_clkb ─ stop generator ─┼─ qa, qb
+                                                   │  tap<16:1>, stop ───────────── 16 C2MOS latches ─┼─ q<16:1>
+                                                   └──────────────────────────────────────────┘
+             column logic (SystemVerilog, run in d_cosim): counter, half-period bit, ones count, flag, CDS ─ dout<10:0>
+```
+
+The code of a conversion is D = 32k + 16h - n, where k is the count of CNT_CLK edges up to and
+including the stopping edge, h is 1 when CNT_CLKb stopped the chain, and n is the number of ones in
+q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the `signoff` command, which runs every testbench at its corners and holds each
+figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic and converts one row at each level of the column testbench at tt, printing the codes |
+| `make test` | what CI runs: the project's pytest cases, then `signoff run` on `signoff/column_adc.toml`, then the open items |
+| `make sim BENCH=chain CORNER=ss_cold` | one testbench at one corner |
+| `make tables` | regenerates the gm/ID and stage-delay tables (generated files, committed with their generators) |
+
+Tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy and pytest, the
+IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python packages and checks
+that the rest is present.
+
+## Blocks
+
+| Cell | File | Devices | Ports |
+|---|---|---|---|
+| sampler | cells/sampler.sp | cap_cmim, sg13_hv switches | ramp pix vcm_ref inn inp o1n o1p az1 az1b vdda vssa |
+| comparator | cells/comparator.sp | sg13_hv at 3.3 V, cap_cmim | inn inp o1n o1p az2 az2b ibias out vdda vssa |
+| downshifter | cells/downshifter.sp | sg13_hv inverter on vddl, sg13_lv inverters | in start vddl vssa |
+| delay_chain | cells/delay_chain.sp | sg13_lv | start vctrl tap16 ... tap1 vddl vssa |
+| tap_latches | cells/tap_latches.sp | sg13_lv, rppd | tap16 ... tap1 start arm tdc_rst cnt_clk cnt_clkb q16 ... q1 qa qb vddl vssa |
+| column | cells/column.sp | the five cells above | ramp pix vcm_ref az1 az1b az2 az2b ibias vctrl cnt_clk cnt_clkb arm tdc_rst q16 ... q1 qa qb out start vdda vddl vssa |
+| column_logic | rtl/column_logic.sv | SystemVerilog | cnt_clk rst_n row_sync qa qb q[16:1] tdc_rst arm dout[10:0] valid flag over_range |
+| column_logic_cosim | sim/column_logic_cosim.sp | kit buffers, XSPICE bridges, d_cosim | cnt_clk row_sync rst_n qa qb q16 ... q1 tdc_rst arm d10 ... d0 valid flag over_range vddd vssd |
+
+Against the plan's port list, the column logic has an active-low asynchronous reset (rst_n), and
+`column.sp` brings out `out` and `start` for the testbenches. Every logic input enters its bridge
+through an sg13g2_buf_1, and tdc_rst and arm leave through one, so each analog block drives a real
+load.
+
+The bench supplies the ramp, the pixel, both clocks, row_sync, az1 and az2 (with their complements),
+ibias (0.5 uA from vdda, counted in the column power) and vctrl. The column testbench drives the ramp
+and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges. The
+ramp and pixel driver impedances must match, as the design notes explain under Comparator.
+
+## Documents
+
+- `doc/design_review.rst`: the plan's review cases, their fixes and the testbench that covers each.
+- `doc/design_notes.md`: design failures met while building, with cause and fix.
+- `signoff/pending`: every limit not yet met and every part of the specification not yet built.
