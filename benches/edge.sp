@@ -3,10 +3,10 @@ Edge codes with the flip 50 ps before a CNT_CLK and a CNT_CLKb edge
 * SUPPLIES AND BIAS
 * vctrl and the down-shifter delay per corner, keyed on the corner's vddl. The delays were read from
 * this testbench's own start crossings at each corner, one for each row, because the down-shifter is
-* about 25 ps slower in the first row's signal conversion than in the second's.
+* up to 20 ps slower in the first row's signal conversion than in the second's.
 .param vc={vddl < 1.14 ? 0.7542 : (vddl > 1.26 ? 0.6280 : 0.6620)}
-.param dds1={vddl < 1.14 ? 984p : (vddl > 1.26 ? 695p : 810p)}
-.param dds2={vddl < 1.14 ? 960p : (vddl > 1.26 ? 671p : 786p)}
+.param dds1={vddl < 1.14 ? 941p : (vddl > 1.26 ? 658p : 770p)}
+.param dds2={vddl < 1.14 ? 928p : (vddl > 1.26 ? 654p : 758p)}
 Vvdd vdda 0 pwl(0 0 1n {vdd})
 Vvddl vddl 0 pwl(0 0 1n {vddl})
 Vctrl vctrl_src 0 {vc}
@@ -14,10 +14,10 @@ Rctrl vctrl_src vctrl 10k
 Cctrl vctrl 0 50f
 
 * FLIP TIMES AT THE CHAIN INPUT
-* Two rows. Each reset conversion flips 4 ns after a CNT_CLK edge, as a reference. The first row's
-* signal conversion flips 50 ps before the CNT_CLK edge at 2016 ns, the second row's 50 ps before
-* the CNT_CLKb edge at 4760 ns.
-.param rst1=804n sig1={2016n-50p} rst2={2736n+804n} sig2={4760n-50p}
+* Two rows. Each reset conversion flips 4.25 ns after a CNT_CLK edge, as a reference in the middle of
+* a code, so that its own rounding stays near half an LSB. The first row's signal conversion flips
+* 50 ps before the CNT_CLK edge at 2016 ns, the second row's 50 ps before the CNT_CLKb edge at 4760 ns.
+.param rst1=804.25n sig1={2016n-50p} rst2={2736n+804.25n} sig2={4760n-50p}
 
 * COMPARATOR OUTPUT
 * Rail-to-rail edges of 2 ns through the output stage resistance. Each row starts flipped, the dip

@@ -82,3 +82,10 @@ schematic simulations (junction areas and estimated wire loads, no extraction) a
   230 s but stopped on 'timestep too small' at the comparator flip in 3 of 24 mismatch samples, so
   the column and edge testbenches use gear at reltol 1e-3. Dropping the 16 buffers on q saved only
   16 %, and they stay.
+- **The edge testbench does not land its flips at 50 ps yet.** It sets the comparator edge from the
+  down-shifter delay it read at each corner, but the start crossings land 67 to 93 ps before the
+  clock edges, and moving the comparator edge 33 ps earlier moved the crossing by only a few ps. The
+  cause is not found. Every case is still inside the arm window, where the edge does not catch the
+  flip and the other clock stops a full chain, so the behaviour tested is the one at 50 ps. The
+  reference flip 4 ns after an edge sits exactly on a code boundary, so its own rounding adds 0 or
+  1 LSB to the error. Both stay open in signoff/pending.
