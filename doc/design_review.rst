@@ -21,7 +21,8 @@ No limit of the specification was eased. A second reading of the plan later adde
      - breaks the function rows
      - The ramp dips below its auto-zero level for 16 ns before each conversion, so both conversions
        cross from OPA1's low clip. Stage swings are clamped.
-     - column testbench at levels 0, 16, 48, 1024 and 1840, printing each conversion's trip delay
+     - column testbench at levels 0, 16, 48, 1024 and 1840, printing each conversion's trip delay;
+       code error 0 LSB at every level and corner (schematic)
    * - R2
      - The stop path (flip-flop, OR gate, latch-clock buffer) was about 0.5 ns slower than the chain
        input, so every flip within about 1 ns of an edge collapsed onto the edge code.
@@ -56,7 +57,8 @@ No limit of the specification was eased. A second reading of the plan later adde
      - A 16-row staircase as one transient runs 16 minutes a corner on one thread.
      - erodes the CI time aim
      - One level per run through the parameter level, each row budgeted at 60 s of CPU.
-     - CPU time of one column row recorded in the design notes
+     - CPU time of one column row recorded in the design notes (270 to 333 s, over the budget and
+       listed in signoff/pending)
    * - R8
      - Recovery, down-shifter and chain clearing needed 34 ns of the 32 ns between conversions.
      - erodes margin
@@ -75,4 +77,5 @@ No limit of the specification was eased. A second reading of the plan later adde
      - breaks the 50 ps delay budget
      - Both dips end 16 ns before their conversion, and the conversion slope starts 48 LSB below the
        auto-zero level with no hold. OPA1's clip range lies within those 48 LSB.
-     - column testbench, trip_delay_rst_ns and trip_delay_sig_ns at each level
+     - column testbench, trip_delay_rst_ns and trip_delay_sig_ns at each level; the two conversions
+       agree within 46 ps at every corner and level (schematic)

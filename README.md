@@ -24,7 +24,30 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic simulations (kit models, junction areas and estimated wire loads,
+no extraction), from the whole `signoff run signoff/column_adc.toml` that CI ran on this revision.
+Nothing is signed off: the verdict is SIGNOFF OPEN, with the open items in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Testbench |
+|---|---|---|---|---|---|
+| Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
+| Analog power of the column, averaged over a row | at most 80 uW | 60.2 to 61.3 | (45.0 to 46.8) | (75.3 to 75.9) | column |
+| Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 65.7 | 51.2 | 49.3 | autozero |
+| Code error, flip 50 ps before a CNT_CLK / CNT_CLKb edge | at most 1 LSB (extracted) | 0.59 / 0.60 | 0.64 / 0.62 | 0.41 / 0.40 | edge |
+| Chain integral error over 8 ns | at most 250 ps (extracted) | 19.1 | 21.6 | 26.9 | chain |
+| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.58 | | | column (spread) |
+| Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
+| Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
+| Model agreement, SNDR, logic testbench, reset test, flow | | not built yet | | | |
+
+The specification states the power at tt alone; the other corners are given in parentheses. The edge
+and chain rows are met on the schematic, but the specification states them on the extracted chain,
+which is not drawn yet. Beside the codes, the column testbench prints each conversion's trip delay:
+the two conversions agree within 26 ps at tt, 46 ps at ss_cold and 21 ps at ff_hot over the five
+levels, and the reset code is 105 to 106 (tt), 119 to 120 (ss_cold) and 100 to 101 (ff_hot) LSB
+against the plan's limit of 176. The edge testbench lands its flips 42 to 65 ps before the clock
+edges, and its reference flip sits mid-code, so its own rounding adds about 0.4 to 0.6 LSB. One column
+row takes 270 to 333 s of CPU.
 
 ## Using it
 

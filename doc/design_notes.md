@@ -74,18 +74,20 @@ schematic simulations (junction areas and estimated wire loads, no extraction) a
   alterparam and reset, and every run after the first reported 0 co-simulator ports, so the logic
   never armed. Both edge cases now run as two rows of one transient, with the down-shifter delay per
   corner taken from the testbench's own start crossings.
-- **A column row takes about 310 s of CPU at tt against the plan's 60 s.** The row needs about
-  14,000 time points, because the 62.5 MHz clocks toggle the stop generator and the logic buffers
+- **A column row takes 270 to 333 s of CPU against the plan's 60 s** (tt to ss_cold, CI's run). The
+  row needs about 14,000 time points, because the 62.5 MHz clocks toggle the stop generator and the logic buffers
   every 8 ns for 2.9 us, and each point evaluates about 600 PSP transistors (the 23 kit buffers alone
   cost about 60 s). At level 1024 and tt, gear integration at reltol 1e-4 took 508 s and at 1e-3
   311 s, with the same code and flip times within 6 ps. Trapezoidal integration at 1e-3 took about
-  230 s but stopped on 'timestep too small' at the comparator flip in 3 of 24 mismatch samples, so
+  230 s but stopped on 'timestep too small' at the comparator flip in 2 of 24 mismatch samples, so
   the column and edge testbenches use gear at reltol 1e-3. Dropping the 16 buffers on q saved only
   16 %, and they stay.
-- **The edge testbench does not land its flips at 50 ps yet.** It sets the comparator edge from the
-  down-shifter delay it read at each corner, but the start crossings land 67 to 93 ps before the
-  clock edges, and moving the comparator edge 33 ps earlier moved the crossing by only a few ps. The
-  cause is not found. Every case is still inside the arm window, where the edge does not catch the
-  flip and the other clock stops a full chain, so the behaviour tested is the one at 50 ps. The
-  reference flip 4 ns after an edge sits exactly on a code boundary, so its own rounding adds 0 or
-  1 LSB to the error. Both stay open in signoff/pending.
+  The whole `signoff run` took about 32 minutes on 8 cores in CI (1909 s for the rows, 33 s for the
+  fault), against the 30 minutes that CI aims at.
+- **The edge testbench missed its 50 ps placement.** It sets the comparator edge from the
+  down-shifter delay at each corner. Delays read under trapezoidal integration were about 26 ps
+  shorter than under gear, and the flips landed 67 to 93 ps before the clock edges. Read again
+  under gear, the same integration as the testbench, they land 42 to 65 ps before the edges. The
+  first reference flip, 4 ns after an edge, sat on a code boundary, so its own rounding added 0 or
+  1 LSB at random (0.93 LSB at tt). At 4.25 ns it sits mid-code and the edge rows read 0.40 to
+  0.64 LSB.
