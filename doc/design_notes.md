@@ -1,7 +1,9 @@
 # Design notes
 
-Each entry is a failure met while building the column, with its cause and the fix. Figures come from
-schematic simulations (junction areas and estimated wire loads, no extraction) at the corner named.
+Each entry is a failure met while building the column, with its cause and the fix. Every figure is
+schematic (junction areas and estimated wire loads, no extraction). Figures marked CI come from the
+whole signoff run of the clean-clone CI; the others come from hand-run rows and scratch decks outside
+CI, at the corner named.
 
 ## Comparator
 
@@ -15,12 +17,13 @@ schematic simulations (junction areas and estimated wire loads, no extraction) a
   ibias.
 - **Noise 247 to 292 uV against 150 uV.** With an OPA1 gain of about 5 the whole chain's band of tens
   of MHz integrated the noise. The dominant pole moved to OPA1's output, with a gain near 50 and a
-  3 dB bandwidth of 4 to 5.3 MHz. Noise is now 82 to 114 uV over the corners.
-- **Auto-zero slew-limited at ss_cold (416 uV).** OPA1's tail rose from 10 to 14 uA, which gave
-  42 to 68 uV over the corners.
+  3 dB bandwidth of 4 to 5.3 MHz. Noise is now 81.5 to 114.2 uV over the corners (CI,
+  noise testbench).
+- **Auto-zero slew-limited at ss_cold (416 uV).** OPA1's tail rose from 10 to 14 uA, which gives
+  49.3 to 65.7 uV over the corners (CI, autozero testbench).
 - **Wide input pair cost ramp gain.** A 56/2 pair at a gain of 64 showed its gate-drain capacitance
   about 65 times larger at inn, and the ramp-to-inn gain fell from 0.49 to 0.36. A 42/1 pair brings
-  it to 0.41 to 0.43.
+  it to 0.41 to 0.43 at the trip point (hand-run rows).
 - **The 100 mV dip did not reset the comparator at ss_cold.** The OPA1 clamp sits near +/-0.5 V
   there, and a 100 mV dip (49 mV at inn) does not switch the pair fully, so the signal conversion
   started from +0.18 V instead of the clip and flipped 4.4 ns early. The dip is now 400 mV, which
@@ -35,8 +38,8 @@ schematic simulations (junction areas and estimated wire loads, no extraction) a
 - **Stop flip-flop missed a reset.** A reset arriving while the clock was high lost to the set stack,
   because the master still held a 1. An NMOS on tdc_rst now clears the master too.
 - **Arm window spread over corners.** A start delay made of gates gave 125 ps at ff_hot and 310 ps
-  at ss_cold. An rppd and gate-capacitance RC replaced it, which narrows the spread to 147 to 312 ps,
-  still just outside the 150 to 300 ps budget.
+  at ss_cold. An rppd and gate-capacitance RC replaced it, which narrows the spread to 147 to 312 ps
+  (scratch timing decks), still just outside the 150 to 300 ps budget.
 - **Operating point failed at ss_cold** with the kit buffers in the testbench. The chain and edge
   testbenches ramp both supplies from zero in 1 ns.
 - **vpb settled slowly.** Sixteen large PMOS starving gates hung on a mirror leg of about 4 uA. They
@@ -48,8 +51,8 @@ schematic simulations (junction areas and estimated wire loads, no extraction) a
   the asynchronous reset never ran. The testbench drives rst_n from x to 0.
 - **Icarus 13 returns 1 from $isunknown on a fully known concatenation.** Unknown checks use the
   reduction form `(^{...}) === 1'bx` instead.
-- **ngspice reads > and < inside let and if as redirection.** Comparisons in control blocks use gt,
-  lt and ge.
+- **ngspice reads > and < inside let as redirection.** Comparisons in control blocks use gt, lt and
+  ge.
 - **d_cosim reported 0 inputs and 0 outputs** when a hand-run copy of a testbench lost the link to
   the compiled logic. The logic then never armed the stop generator. signoff links the file itself.
 
@@ -65,7 +68,7 @@ schematic simulations (junction areas and estimated wire loads, no extraction) a
   carried the error (2.4 ns at tt, 3.6 ns at ss_cold). A resistor network in the sampler or a
   rounded dip could not fix it at every corner, and a deliberate input offset cost 24 ns of delay.
   The ramp and pixel drivers now match (1 kOhm each), and the two conversions' trip delays agree
-  within 31 ps at tt on the column testbench. A mismatch of 500 Ohm between them already gives
+  within 26 ps at tt, 46 ps at ss_cold and 21 ps at ff_hot on the column testbench (CI). A mismatch of 500 Ohm between them already gives
   about 130 ps, so the later ramp generator and column line must keep their impedances matched.
 - **Operating point failed at ss_cold.** With every latch and kit buffer powered at t = 0, gmin and
   source stepping failed. The column testbench now ramps its supplies in the first nanosecond, as the
