@@ -1,0 +1,77 @@
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import trim  # noqa: E402
+
+
+# FIGURES FROM A LOG
+
+def test_figures_reads_names_and_values():
+    log = "Circuit: x\ncode_error_lsb = 0\nspan_ns = 8.0125\ninl_ps              =  1.912562e+01\nNo. of Data Rows : 12\n"
+    found = trim.figures(log)
+    assert found == {"code_error_lsb": 0.0, "span_ns": 8.0125, "inl_ps": 19.12562}
+
+
+def test_figures_keeps_none_and_skips_words():
+    found = trim.figures("span_ns = none\nmode = fast\n")
+    assert found == {"span_ns": None}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(trim.SimulationError):
+        trim.figure(trim.figures("garbled output\nspan = \n"), "span_ns")
+
+
+# NOMINAL HEADER
+
+def test_nominal_header_drops_mismatch_sections_only():
+    header = (".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerCAP.lib cap_typ_mismatch\n"
+              ".lib /kit/cornerDIO.lib dio_tt\n.option seed=3\n")
+    assert trim.nominal(header) == (".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerCAP.lib cap_typ\n"
+                                    ".lib /kit/cornerDIO.lib dio_tt\n.option seed=3\n")
+
+
+# SEARCH
+
+def exponential_chain(v):
+    """A chain whose span halves every 90 mV and is 8 ns at 0.7 V."""
+    return 8.0 * math.exp(-(v - 0.7) / 0.13)
+
+
+def test_secant_lands_on_an_exponential_exactly():
+    v = trim.secant(0.6, exponential_chain(0.6), 0.8, exponential_chain(0.8))
+    assert v == pytest.approx(0.7, abs=1e-9)
+
+
+def test_secant_refuses_a_span_that_rises_with_vctrl():
+    with pytest.raises(trim.SimulationError):
+        trim.secant(0.6, 5.0, 0.8, 9.0)
+
+
+def test_search_finds_the_span_from_either_side():
+    for centre in (0.58, 0.66, 0.83):
+        v, span = trim.search(lambda volts: 8.0 * math.exp(-(volts - centre) / 0.1) * (1 + 0.3 * (volts - centre) ** 2))
+        assert v == pytest.approx(centre, abs=1e-3)
+        assert span == pytest.approx(8.0, rel=0.01)
+
+
+def test_search_steps_up_out_of_a_window_it_cannot_see():
+    calls = []
+
+    def slow_chain(v):
+        calls.append(v)
+        span = 8.0 * math.exp(-(v - 0.85) / 0.1)
+        return None if span > 30 else span
+
+    v, span = trim.search(slow_chain, steps=6)
+    assert len(calls) == 6
+    assert span == pytest.approx(8.0, rel=0.01)
+
+
+def test_search_fails_when_the_chain_never_fits():
+    with pytest.raises(trim.SimulationError):
+        trim.search(lambda v: None)
