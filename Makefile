@@ -3,7 +3,7 @@ CONFIG := signoff/column_adc.toml
 CORNER ?= tt
 BENCH ?= column
 
-.PHONY: all column sim rtl tables pytest signoff test clean
+.PHONY: all column sim rtl tables pytest signoff test crossings clean
 
 all: column
 
@@ -33,6 +33,13 @@ signoff: rtl
 test: pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Blocks at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+crossings: rtl
+	signoff sim crossings/crossings.toml autozero stability noise chain edge --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim crossings/crossings.toml column --corner $(CROSSINGS) --at level=48,1840 --out build/crossings/column
+	$(PYTHON) tools/crossings.py doc/crossings.md build/crossings/blocks build/crossings/column
 
 clean:
 	rm -rf build

@@ -1,0 +1,50 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+import crossings  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases/crossings"
+
+
+def test_worst_is_the_highest_against_a_maximum_in_either_order():
+    assert crossings.worst([51.5, 77.5], None, 122) == 77.5
+    assert crossings.worst([77.5, 51.5], None, 122) == 77.5
+
+
+def test_worst_is_the_lowest_against_a_minimum_in_either_order():
+    assert crossings.worst([93.5, 103.7], 60, None) == 93.5
+    assert crossings.worst([103.7, 93.5], 60, None) == 93.5
+
+
+def test_meets_holds_each_bound_on_its_own_side():
+    assert crossings.meets(122, None, 122)
+    assert not crossings.meets(122.1, None, 122)
+    assert not crossings.meets(59.9, 60, None)
+    assert crossings.meets(60, 60, None)
+
+
+def test_values_reads_corner_and_level():
+    records = crossings.values(CASES / "run")
+    assert ("function", "ss_hot", "ss_hot level=48", 1.0, "schematic") in records
+    assert ("az_stability", "ff_cold", "ff_cold", 94.5681, "schematic") in records
+
+
+def test_table_marks_a_miss_and_a_crossing_not_run():
+    records = crossings.values(CASES / "run")
+    text = crossings.table(records, crossings.limits(), ["ss_hot", "ff_cold", "ff_hot_low"])
+    assert "**2.5 (missed)**" in text
+    assert "not run" in text
+    assert "typical corner" not in text
+
+
+def test_missing_run_fails():
+    with pytest.raises(SystemExit):
+        crossings.values(CASES / "absent")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(SystemExit):
+        crossings.values(CASES / "garbled")

@@ -1,0 +1,95 @@
+import csv
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/column_adc.limits.toml"
+CROSSINGS = ROOT / "crossings/crossings.toml"
+
+
+def limits(path=LIMITS):
+    """Row name to (about, min, max, unit) from the locked limits."""
+    rows = {}
+    for spec in tomllib.loads(pathlib.Path(path).read_text())["spec"]:
+        if "corners" in spec:
+            continue  # rows of the typical corner alone repeat a row of every corner
+        rows[spec["name"]] = (spec["about"], spec.get("min"), spec.get("max"), spec.get("unit", ""))
+    return rows
+
+
+def values(folder):
+    """Every judged value of one signoff sim run, as (row, corner, where, value, netlist)."""
+    path = pathlib.Path(folder) / "spec/values.csv"
+    if not path.is_file():
+        raise SystemExit(f"no values in {folder}")
+    found = []
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise SystemExit(f"unreadable value in {path}: {record}")
+            where = record["where"]
+            found.append((record["row"], where.split()[0], where, value, record["netlist"]))
+    if not found:
+        raise SystemExit(f"no values in {path}")
+    return found
+
+
+def worst(samples, low, high):
+    """The value furthest past its bound: the lowest against a minimum, the highest against a maximum."""
+    if high is not None:
+        return max(samples)
+    if low is not None:
+        return min(samples)
+    raise ValueError("a row with no bound")
+
+
+def meets(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def table(records, rows, corners):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+    for name in dict.fromkeys(record[0] for record in records if record[0] in rows):
+        about, low, high, unit = rows[name]
+        bound = f"at most {high:g}" if high is not None else f"at least {low:g}"
+        cells = []
+        for corner in corners:
+            samples = [record[3] for record in records if record[0] == name and record[1] == corner]
+            if not samples:
+                cells.append("not run")
+                continue
+            value = worst(samples, low, high)
+            cells.append(f"{value:.3g}" if meets(value, low, high) else f"**{value:.3g} (missed)**")
+        lines.append(f"| {about} | {bound} {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) < 3:
+        sys.exit("usage: crossings.py OUTPUT RUN_FOLDER...")
+    records = [record for folder in argv[2:] for record in values(folder)]
+    corners = [corner["name"] for corner in tomllib.loads(CROSSINGS.read_text())["corner"]]
+    netlists = sorted({record[4] for record in records})
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    text = "\n\n".join([
+        "# Corner crossings",
+        "The column's blocks at the crossings that the specification's ranges allow, beyond the three "
+        "corners that CI runs. Each cell is the worst value of the row at that crossing.",
+        "| Crossing | Process | Supplies | Temperature | Passives |\n|---|---|---|---|---|\n" + "\n".join(
+            f"| {corner['name']} | {corner['process']} | {corner['vdd']} V and {corner['params']['vddl']} V "
+            f"| {corner['temp']} C | {corner['res']} |"
+            for corner in tomllib.loads(CROSSINGS.read_text())["corner"]),
+        table(records, limits(), corners),
+        f"Made by `make crossings` at commit {commit}, from `signoff sim crossings/crossings.toml` "
+        f"on the {' and '.join(netlists)} netlists. The column testbench runs levels 48 and 1840 only.",
+    ])
+    pathlib.Path(argv[1]).write_text(text + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
