@@ -37,8 +37,8 @@ test: pytest signoff
 # Blocks at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 crossings: rtl
-	signoff sim crossings/crossings.toml autozero stability noise chain edge --corner $(CROSSINGS) --out build/crossings/blocks
-	signoff sim crossings/crossings.toml column --corner $(CROSSINGS) --at level=48,1840 --out build/crossings/column
+	signoff sim studies/crossings.toml autozero stability noise chain edge --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim studies/crossings.toml column --corner $(CROSSINGS) --at level=48,1840 --out build/crossings/column
 	$(PYTHON) tools/crossings.py doc/crossings.md build/crossings/blocks build/crossings/column
 
 clean:

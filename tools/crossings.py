@@ -6,7 +6,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/column_adc.limits.toml"
-CROSSINGS = ROOT / "crossings/crossings.toml"
+CROSSINGS = ROOT / "studies/crossings.toml"
 
 
 def limits(path=LIMITS):
@@ -85,7 +85,7 @@ def main(argv):
             f"| {corner['temp']} C | {corner['res']} |"
             for corner in tomllib.loads(CROSSINGS.read_text())["corner"]),
         table(records, limits(), corners),
-        f"Made by `make crossings` at commit {commit}, from `signoff sim crossings/crossings.toml` "
+        f"Made by `make crossings` at commit {commit}, from `signoff sim studies/crossings.toml` "
         f"on the {' and '.join(netlists)} netlists. The column testbench runs levels 48 and 1840 only.",
     ])
     pathlib.Path(argv[1]).write_text(text + "\n")
