@@ -3,7 +3,7 @@ CONFIG := signoff/column_adc.toml
 CORNER ?= tt
 BENCH ?= column
 
-.PHONY: all column sim rtl tables pytest signoff test clean
+.PHONY: all column sim rtl tables layout layout-png pytest signoff test clean
 
 all: column
 
@@ -19,6 +19,13 @@ build/rtl/column_logic.vvp: rtl/column_logic.sv rtl/column_logic_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 rtl: build/rtl/column_logic.vvp
+
+# The delay chain's GDS is rebuilt every time, since it takes under a second.
+layout:
+	$(PYTHON) layout/delay_chain.py build/layout/delay_chain.gds
+
+layout-png: layout
+	klayout -zz -r layout/render_png.py -rd gds=build/layout/delay_chain.gds -rd png=doc/delay_chain_layout.png
 
 tables:
 	$(PYTHON) tools/gmid_tables.py --jobs 2

@@ -1,5 +1,11 @@
 delay chain span and integral error, loaded by the tap latches
 
+* NEIGHBOURING BLOCKS
+* Their schematics, for a configuration that lists the chain alone; where they are listed cells, their own
+* netlists replace these copies.
+.include ../cells/downshifter.sp
+.include ../cells/tap_latches.sp
+
 * SUPPLIES AND BIAS
 * The supply ramps from zero so that the operating point is trivial at every corner. The start edge
 * waits 20 ns, for the mirror leg to settle and for the power-up state to clear stage by stage.

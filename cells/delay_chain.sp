@@ -2,7 +2,8 @@
 
 * STOP PATH REPLICA
 * Same slave, OR and latch-clock buffer as the stop generator, clocked by start with its
-* data held high. start low resets it, so the chain clears when start falls.
+* data held high. start low resets it, so the chain clears when start falls. The stop route's
+* wire on rstop and rstopb is drawn in the layout, as long as the route along the 16 latches.
 XMNCr rqb start sr vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ set stack, beats the weak keeper
 XMNMr sr vddl vssa vssa sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ set stack, beats the weak keeper
 XMPKr rqb rq vddl vddl sg13_lv_pmos w=0.15u l=0.6u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ weak keeper, loses to the set stack
@@ -13,7 +14,6 @@ XMPQr rq rqb vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps
 XMNQr rq rqb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ drives OR input and the logic buffer
 XMPDr vddl rq vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ dummy for the logic buffer input
 XMNDr vssa rq vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ dummy for the logic buffer input
-Cqr rq vssa 2f $ estimate, route to the logic
 XMNOra norr rq vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1450p ad=0.1450p ps=1.58u pd=1.58u $ OR, either input alone
 XMNOrb norr vssa vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1450p ad=0.1450p ps=1.58u pd=1.58u $ OR, either input alone
 XMPOra or rq vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.2900p ad=0.2900p ps=2.58u pd=2.58u $ OR, series pair
@@ -22,8 +22,6 @@ XMPSr rstop norr vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.5800p ad=0.5800p 
 XMNSr rstop norr vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2900p ad=0.2900p ps=2.58u pd=2.58u $ stop, 32 latch gates and wire
 XMPBr rstopb rstop vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.4350p ad=0.4350p ps=3.58u pd=3.58u $ stopb, 32 latch gates and wire
 XMNBr rstopb rstop vssa vssa sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.2175p ad=0.2175p ps=2.08u pd=2.08u $ stopb, 32 latch gates and wire
-Crstop rstop vssa 10f $ estimate, stop route along 16 latches
-Crstopb rstopb vssa 10f $ estimate, stopb route along 16 latches
 * The chain starts from rstop, one buffer stage ahead of rstopb. The latches freeze a rising tap
 * on stopb, so the stop path trails the chain input by that stage (50 to 150 ps over the corners).
 
@@ -44,8 +42,6 @@ XMN1 x1 rstop ns1 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps
 XMNS1 ns1 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR1 tap1 x1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR1 tap1 x1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx1 x1 vssa 0.5f $ estimate, stage internal wire
-Ct1 tap1 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 2
 XMPS2 ps2 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -54,8 +50,6 @@ XMN2 x2 tap1 ns2 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS2 ns2 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR2 tap2 x2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR2 tap2 x2 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx2 x2 vssa 0.5f $ estimate, stage internal wire
-Ct2 tap2 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 3
 XMPS3 ps3 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -64,8 +58,6 @@ XMN3 x3 tap2 ns3 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS3 ns3 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR3 tap3 x3 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR3 tap3 x3 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx3 x3 vssa 0.5f $ estimate, stage internal wire
-Ct3 tap3 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 4
 XMPS4 ps4 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -74,8 +66,6 @@ XMN4 x4 tap3 ns4 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS4 ns4 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR4 tap4 x4 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR4 tap4 x4 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx4 x4 vssa 0.5f $ estimate, stage internal wire
-Ct4 tap4 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 5
 XMPS5 ps5 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -84,8 +74,6 @@ XMN5 x5 tap4 ns5 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS5 ns5 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR5 tap5 x5 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR5 tap5 x5 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx5 x5 vssa 0.5f $ estimate, stage internal wire
-Ct5 tap5 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 6
 XMPS6 ps6 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -94,8 +82,6 @@ XMN6 x6 tap5 ns6 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS6 ns6 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR6 tap6 x6 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR6 tap6 x6 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx6 x6 vssa 0.5f $ estimate, stage internal wire
-Ct6 tap6 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 7
 XMPS7 ps7 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -104,8 +90,6 @@ XMN7 x7 tap6 ns7 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS7 ns7 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR7 tap7 x7 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR7 tap7 x7 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx7 x7 vssa 0.5f $ estimate, stage internal wire
-Ct7 tap7 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 8
 XMPS8 ps8 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -114,8 +98,6 @@ XMN8 x8 tap7 ns8 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS8 ns8 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR8 tap8 x8 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR8 tap8 x8 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx8 x8 vssa 0.5f $ estimate, stage internal wire
-Ct8 tap8 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 9
 XMPS9 ps9 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -124,8 +106,6 @@ XMN9 x9 tap8 ns9 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=
 XMNS9 ns9 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR9 tap9 x9 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR9 tap9 x9 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx9 x9 vssa 0.5f $ estimate, stage internal wire
-Ct9 tap9 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 10
 XMPS10 ps10 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -134,8 +114,6 @@ XMN10 x10 tap9 ns10 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p 
 XMNS10 ns10 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR10 tap10 x10 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR10 tap10 x10 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx10 x10 vssa 0.5f $ estimate, stage internal wire
-Ct10 tap10 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 11
 XMPS11 ps11 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -144,8 +122,6 @@ XMN11 x11 tap10 ns11 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p
 XMNS11 ns11 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR11 tap11 x11 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR11 tap11 x11 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx11 x11 vssa 0.5f $ estimate, stage internal wire
-Ct11 tap11 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 12
 XMPS12 ps12 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -154,8 +130,6 @@ XMN12 x12 tap11 ns12 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p
 XMNS12 ns12 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR12 tap12 x12 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR12 tap12 x12 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx12 x12 vssa 0.5f $ estimate, stage internal wire
-Ct12 tap12 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 13
 XMPS13 ps13 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -164,8 +138,6 @@ XMN13 x13 tap12 ns13 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p
 XMNS13 ns13 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR13 tap13 x13 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR13 tap13 x13 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx13 x13 vssa 0.5f $ estimate, stage internal wire
-Ct13 tap13 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 14
 XMPS14 ps14 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -174,8 +146,6 @@ XMN14 x14 tap13 ns14 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p
 XMNS14 ns14 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR14 tap14 x14 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR14 tap14 x14 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx14 x14 vssa 0.5f $ estimate, stage internal wire
-Ct14 tap14 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 15
 XMPS15 ps15 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -184,8 +154,6 @@ XMN15 x15 tap14 ns15 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p
 XMNS15 ns15 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR15 tap15 x15 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR15 tap15 x15 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx15 x15 vssa 0.5f $ estimate, stage internal wire
-Ct15 tap15 vssa 2f $ estimate, tap route to its latch
 
 * STAGE 16
 XMPS16 ps16 vpb vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
@@ -194,7 +162,5 @@ XMN16 x16 tap15 ns16 vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p
 XMNS16 ns16 vctrl vssa vssa sg13_lv_nmos w=0.3u l=2u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ starving source, delay table
 XMPR16 tap16 x16 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ restoring, delay table
 XMNR16 tap16 x16 vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ restoring, delay table
-Cx16 x16 vssa 0.5f $ estimate, stage internal wire
-Ct16 tap16 vssa 2f $ estimate, tap route to its latch
 
 .ends delay_chain
