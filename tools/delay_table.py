@@ -19,7 +19,7 @@ CORNERS = {
     "ff_hot": ("ff", 85, 1.32),
 }
 VCTRL = [0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05]
-STAGE_DEVICES = ["XMPS1", "XMP1", "XMN1", "XMNS1", "XMPR1", "XMNR1", "XMNBIAS", "XMPBIAS", "Cx1", "Ct1"]
+STAGE_DEVICES = ["XMPS1", "XMP1", "XMN1", "XMNS1", "XMPR1", "XMNR1", "XMNBIAS", "XMPBIAS"]
 LATCH_INPUT = {"p": "0.3u", "n": "0.15u"}  # tap load of one C2MOS latch input
 
 
@@ -39,7 +39,7 @@ def stage_lines(text):
 def stage(found, k, inp, out):
     """Stage k of the test chain, renaming stage 1's nodes."""
     lines = []
-    for name in ("XMPS1", "XMP1", "XMN1", "XMNS1", "XMPR1", "XMNR1", "Cx1", "Ct1"):
+    for name in ("XMPS1", "XMP1", "XMN1", "XMNS1", "XMPR1", "XMNR1"):
         line = found[name]
         line = re.sub(r"\bps1\b", f"ps{k}", line)
         line = re.sub(r"\bns1\b", f"ns{k}", line)
