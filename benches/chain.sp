@@ -1,17 +1,10 @@
-delay chain span and integral error, loaded by the tap latches
-
-* NEIGHBOURING BLOCKS
-* Their schematics, for a configuration that lists the chain alone; where they are listed cells, their own
-* netlists replace these copies.
-.include ../cells/downshifter.sp
-.include ../cells/tap_latches.sp
+Delay chain span and integral error, loaded by the tap latches
 
 * SUPPLIES AND BIAS
 * The supply ramps from zero so that the operating point is trivial at every corner. The start edge
 * waits 20 ns, for the mirror leg to settle and for the power-up state to clear stage by stage.
-.param vc=0.5
 Vvddl vddl 0 pwl(0 0 1n {vddl})
-Vctrl vctrl_src 0 {vc}
+Vctrl vctrl_src 0 {vctrl_set}
 Rctrl vctrl_src vctrl 10k
 Cctrl vctrl 0 50f
 
@@ -54,37 +47,7 @@ Xbb lb qb vddl 0 sg13g2_buf_1
 .control
 save start xchain.rstop tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 
-* VCTRL SEARCH
-* A fixed count of bisection steps on vctrl, each a short transient to the end of the span.
-let lo = 0.45
-let hi = vtop
-let vbest = -1
-let k = 0
-while k < 10
-  let mid = (lo + hi) / 2
-  alterparam vc = $&mid
-  reset
-  tran 100p 31n
-  meas tran tin when v(xchain.rstop)=vhalf rise=1 td=19.5n
-  let vend = v(tap16)[length(v(tap16)) - 1]
-  if vend > vhalf
-    meas tran tend when v(tap16)=vhalf rise=1 td=19.5n
-    if tend - tin > 8n
-      let lo = mid
-    else
-      let hi = mid
-    end
-  else
-    let lo = mid
-  end
-  destroy all
-  let k = k + 1
-end
-let vfound = (lo + hi) / 2
-
-* FINAL RUN
-alterparam vc = $&vfound
-reset
+* TAP TIMES
 tran 100p 46n
 meas tran tstart when v(start)=vhalf rise=1 td=19.5n
 meas tran tin when v(xchain.rstop)=vhalf rise=1 td=19.5n
@@ -111,11 +74,10 @@ if tclear < 0
   quit 1
 end
 let inl_ps = inl * 1e12
-let vctrl_v = vfound
 let span_ns = span * 1e9
 let replica_ps = (tin - tstart) * 1e12
 let clear_ns = (tclear - tfall) * 1e9
-echo "bench: delay chain after the down-shifter, loaded by the tap latches, vctrl searched"
-print inl_ps vctrl_v span_ns replica_ps clear_ns
+echo "bench: delay chain after the down-shifter, loaded by the tap latches, at the trimmed vctrl"
+print inl_ps span_ns replica_ps clear_ns
 .endc
 .end

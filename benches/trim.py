@@ -16,6 +16,8 @@ VCTRL_LIMITS = (0.45, 1.32)
 SLOW_STEP = 0.08  # V, taken up when tap 16 never rose in the window
 MIN_CHORD = 0.004  # V
 
+LEAF_CELLS = ("sampler", "comparator", "downshifter", "delay_chain", "tap_latches")
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -78,9 +80,17 @@ def simulate(folder, name, text):
     return log
 
 
+def absent(netlist_text, names=LEAF_CELLS):
+    """Cells that the netlist does not define. A configuration that lists one block alone leaves its
+    neighbours to their schematics."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, flags=re.MULTILINE | re.IGNORECASE))
+    return [name for name in names if name not in defined]
+
+
 def assemble(title, header, netlist, body, params):
     """A runnable deck: title, corner header, cells, kit cells, parameters, then the deck's own lines."""
     lines = [title, header.rstrip(), f".include {netlist}", f".include {STDCELLS}"]
+    lines += [f".include {ROOT / 'cells' / name}.sp" for name in absent(pathlib.Path(netlist).read_text())]
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines.append(body)
     return "\n".join(lines) + "\n"
@@ -174,7 +184,7 @@ def main(argv):
         return 1
 
     print(f"vctrl_v = {vctrl:.6f}")
-    print(f"span_ns = {span:.4f}")
+    print(f"trim_span_ns = {span:.4f}")
     for line in log.splitlines():
         if FIGURE.match(line):
             print(line.strip())

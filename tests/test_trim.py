@@ -75,3 +75,15 @@ def test_search_steps_up_out_of_a_window_it_cannot_see():
 def test_search_fails_when_the_chain_never_fits():
     with pytest.raises(trim.SimulationError):
         trim.search(lambda v: None)
+
+
+# NEIGHBOUR CELLS
+
+def test_absent_names_cells_missing_from_the_netlist():
+    netlist = ".subckt delay_chain start vctrl\n.ends\n.SUBCKT tap_latches a b\n.ends\n"
+    assert trim.absent(netlist) == ["sampler", "comparator", "downshifter"]
+
+
+def test_absent_is_empty_for_a_whole_netlist():
+    netlist = "".join(f".subckt {name} a b\n.ends\n" for name in trim.LEAF_CELLS)
+    assert trim.absent(netlist) == []
