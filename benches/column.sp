@@ -10,8 +10,6 @@ Column ADC, one correlated double sampled row with the logic in d_cosim
 .param vpix_sig={vrst - level*lsb}
 .param vtop={vaz - 16*lsb + 1.0}
 .param vstart={vaz - 48*lsb} vend={vaz - 48*lsb + 1040n*slope}
-* Chain control per corner, from the chain testbench's search at each supply
-.param vctrl_set={vddl < 1.14 ? 0.7542 : (vddl > 1.26 ? 0.6280 : 0.6620)}
 
 * SUPPLIES
 * vddd feeds only the logic boundary buffers, so it stays out of the column power. The 1.2 V supplies
@@ -71,14 +69,17 @@ Xlogic cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q
 + d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range vddd 0 column_logic_cosim
 
 * reltol 1e-3 gives the same codes as 1e-4 and moves the flip times by under 10 ps, in 60 % of the CPU.
-* Trapezoidal steps were faster still but stopped on 'timestep too small' at the flip in some
-* mismatch samples.
-.options reltol=1e-3
-.tran 1n {t0+2750n}
+* chgtol 3e-14 lets the steps grow faster after each clock edge, where the small logic nodes set the
+* step. The 0.5 ns maximum step keeps a step from reaching across a whole comparator output edge,
+* which with 1 ns steps stopped some rows on 'timestep too small' at a flip.
+.options reltol=1e-3 chgtol=3e-14
+.tran 1n {t0+2750n} 0 0.5n
 .csparam t0={t0} level={level} vdd={vdd} vddl={vddl}
 
 .control
 save v(out) v(start) v(qa) v(qb) v(xcol.tap16) i(VDDA) i(VDDL) v(valid) v(flag) v(over_range)
++ @n.xcol.xcomparator.xout_pup.nsg13_hv_pmos[ids] @n.xcol.xcomparator.xout_pref.nsg13_hv_pmos[ids]
++ @n.xcol.xcomparator.xinv1_p.nsg13_hv_pmos[ids] @n.xcol.xcomparator.xinv2_p.nsg13_hv_pmos[ids]
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16)
 run
@@ -118,6 +119,17 @@ meas tran ia avg i(VDDA) from=$&t0 to=$&tend
 meas tran il avg i(VDDL) from=$&t0 to=$&tend
 let power = -(ia*vdd + il*vddl)*1e6
 echo "analog_power_uw = $&power"
+
+* OUTPUT STAGE CURRENT
+* Every path of the comparator's output stage and buffer draws through one of these four PMOS from vdda.
+let istage = abs(@n.xcol.xcomparator.xout_pup.nsg13_hv_pmos[ids]) + abs(@n.xcol.xcomparator.xout_pref.nsg13_hv_pmos[ids])
++ + abs(@n.xcol.xcomparator.xinv1_p.nsg13_hv_pmos[ids]) + abs(@n.xcol.xcomparator.xinv2_p.nsg13_hv_pmos[ids])
+meas tran istage_avg avg istage from=$&t0 to=$&tend
+meas tran istage_peak max istage from=$&t0 to=$&tend
+let stage_ua = istage_avg*1e6
+let stage_peak_ua = istage_peak*1e6
+echo "output_stage_current_ua = $&stage_ua"
+echo "output_stage_peak_ua = $&stage_peak_ua"
 
 * TRIP DELAYS
 * Trip points: the ramp is back at its auto-zero level 8 ns after each conversion start, plus the level on signal.

@@ -64,16 +64,35 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", flags=re.IGNORECASE | re.MULTILINE)
+FAILURE = re.compile(r"^\s*(Error|error)\b|mismatched XSPICE/co-simulator", flags=re.MULTILINE)
+
+
+def expand(text, root=ROOT, depth=0):
+    """The deck with every .include of a project file written out in place, so that $ROOT inside
+    an included file (a d_cosim sim_args path) is substituted too."""
+    if depth > 8:
+        raise SimulationError("project .include files nest too deep")
+
+    def inline(match):
+        path = match.group(1).strip("'\"")
+        if pathlib.Path(path).is_absolute() or not (root / path).is_file():
+            return match.group(0)
+        return expand((root / path).read_text(), root, depth + 1).rstrip("\n")
+
+    return INCLUDE.sub(inline, text).replace("$ROOT", str(root))
+
+
 def simulate(folder, name, text):
     """Runs one deck in folder and returns its log. A failed run raises."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(text.replace("$ROOT", str(ROOT)))
+    deck.write_text(expand(text))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error)\b", log, flags=re.MULTILINE):
+    if result.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
     return log
 
