@@ -3,15 +3,15 @@ CONFIG := signoff/column_adc.toml
 CORNER ?= tt
 BENCH ?= column
 
-.PHONY: all column sim rtl tables layout layout-png pytest signoff test crossings clean
+.PHONY: all column sim rtl tables layout layout-png pytest signoff test crossings mismatch clean
 
 all: column
 
-column: rtl
+column: rtl layout
 	signoff sim $(CONFIG) column --corner $(CORNER)
 
 # One testbench at one corner, as in: make sim BENCH=chain CORNER=ss_cold
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 build/rtl/column_logic.vvp: rtl/column_logic.sv rtl/column_logic_cosim.sv
@@ -27,6 +27,14 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/render_png.py -rd gds=build/layout/delay_chain.gds -rd png=doc/delay_chain_layout.png
 
+# Spread testbench with 100 mismatch samples at level 1024 and tt, outside CI, recorded under doc/records
+MISMATCH_SAMPLES ?= 100
+MISMATCH_JOBS ?= 3
+mismatch: rtl layout
+	signoff sim $(CONFIG) spread --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch
+	$(PYTHON) tools/mismatch_record.py build/mismatch doc/records/mismatch_spread.md \
+		--command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)"
+
 tables:
 	$(PYTHON) tools/gmid_tables.py --jobs 2
 	$(PYTHON) tools/delay_table.py
@@ -34,8 +42,9 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	signoff run signoff/column_adc.toml
+	signoff run signoff/delay_chain.toml
 
 test: pytest signoff
 	@echo "Open items (signoff/pending):"
@@ -43,7 +52,7 @@ test: pytest signoff
 
 # Blocks at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-crossings: rtl
+crossings: rtl layout
 	signoff sim studies/crossings.toml autozero stability noise chain edge --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim studies/crossings.toml column --corner $(CROSSINGS) --at level=48,1840 --out build/crossings/column
 	$(PYTHON) tools/crossings.py doc/crossings.md build/crossings/blocks build/crossings/column
