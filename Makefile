@@ -3,7 +3,7 @@ CONFIG := signoff/column_adc.toml
 CORNER ?= tt
 BENCH ?= column
 
-.PHONY: all column sim rtl tables layout layout-png pytest signoff test crossings mismatch clean
+.PHONY: all column sim rtl tables layout layout-png pytest signoff test crossings mismatch chain-mismatch clean
 
 all: column
 
@@ -34,6 +34,12 @@ mismatch: rtl layout
 	signoff sim $(CONFIG) spread --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch
 	$(PYTHON) tools/mismatch_record.py build/mismatch doc/records/mismatch_spread.md \
 		--command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)"
+
+# Chain testbench with 100 mismatch samples at tt, each at the nominal chain's vctrl, outside CI
+chain-mismatch: layout
+	signoff sim studies/mismatch.toml chain --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/chain_mismatch
+	$(PYTHON) tools/mismatch_record.py build/chain_mismatch doc/records/chain_mismatch.md --bench chain \
+		--command "make chain-mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)"
 
 tables:
 	$(PYTHON) tools/gmid_tables.py --jobs 2

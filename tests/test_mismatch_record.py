@@ -82,3 +82,44 @@ def test_main_fails_on_a_run_without_sample_logs(tmp_path):
     shutil.copytree(CASE / "spec", tmp_path / "spec", ignore=shutil.ignore_patterns("spread"))
     assert mismatch_record.main([str(tmp_path), str(tmp_path / "out.md")]) == 1
     assert not (tmp_path / "out.md").exists()
+
+
+# CHAIN RECORD
+
+CHAIN = pathlib.Path(__file__).resolve().parent / "cases" / "chain_run"
+
+
+def test_chain_samples_in_order():
+    found = mismatch_record.chain_samples(CHAIN / "spec/chain")
+    assert found == [(23.0, 8.0, 0.622), (26.0, 8.01, 0.622), (29.0, 8.02, 0.622)]
+
+
+def test_chain_record_worst_is_the_largest_error_in_either_order():
+    samples = [(29.0, 8.02, 0.622), (23.0, 8.0, 0.622), (26.0, 8.01, 0.622)]
+    text = mismatch_record.chain_record(samples, "extracted", "make chain-mismatch")
+    assert "| integral error (ps) | 26.0 | 3.0 | 29.0 |" in text
+    assert "| span (ns) | 8.0100 | 0.0100 | 8.0000 to 8.0200 |" in text
+    text = mismatch_record.chain_record(list(reversed(samples)), "extracted", "make chain-mismatch")
+    assert "| 29.0 |" in text
+
+
+def test_chain_record_refuses_samples_trimmed_apart():
+    with pytest.raises(mismatch_record.RecordError):
+        mismatch_record.chain_record([(23.0, 8.0, 0.622), (26.0, 8.01, 0.640)], "extracted", "x")
+
+
+def test_chain_netlist_reads_the_extracted_chain():
+    assert mismatch_record.chain_netlist(CHAIN).startswith("extracted")
+
+
+def test_chain_netlist_missing_fails(tmp_path):
+    with pytest.raises(mismatch_record.RecordError):
+        mismatch_record.chain_netlist(tmp_path)
+
+
+def test_chain_sample_without_span_fails(tmp_path):
+    sample = tmp_path / "spec/chain/tt_sample_1"
+    sample.mkdir(parents=True)
+    (sample / "command.log").write_text("vctrl_v = 0.62\ninl_ps = 23\n")
+    with pytest.raises(mismatch_record.RecordError):
+        mismatch_record.chain_samples(tmp_path / "spec/chain")

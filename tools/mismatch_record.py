@@ -51,6 +51,15 @@ def samples(bench_folder):
     return codes, flips
 
 
+def chain_samples(bench_folder):
+    """inl_ps, span_ns and the trimmed vctrl of every sample folder of the chain bench."""
+    logs = sorted(pathlib.Path(bench_folder).glob("*_sample_*/command.log"))
+    if not logs:
+        raise RecordError(f"no sample logs under {bench_folder}")
+    return [tuple(figure(log.read_text(), name, log) for name in ("inl_ps", "span_ns", "vctrl_v"))
+            for log in logs]
+
+
 def signoff_figure(values_csv):
     """signoff's own line for the spread row: its value and where it was taken."""
     with open(values_csv, newline="") as handle:
@@ -98,17 +107,55 @@ def record(codes, flips, signoff, command):
     return "\n".join(lines)
 
 
+def chain_netlist(run):
+    """signoff keeps a drawn cell's extracted netlist as CELL.spice and a schematic as CELL.schematic.spice."""
+    folder = pathlib.Path(run) / "netlists"
+    if (folder / "delay_chain.spice").is_file():
+        return "extracted chain and schematic neighbouring"
+    if (folder / "delay_chain.schematic.spice").is_file():
+        return "schematic"
+    raise RecordError(f"no delay_chain netlist under {folder}")
+
+
+def chain_record(samples, netlist, command):
+    inl = [sample[0] for sample in samples]
+    span = [sample[1] for sample in samples]
+    trims = sorted({sample[2] for sample in samples})
+    if len(trims) != 1:
+        raise RecordError(f"the samples ran at {len(trims)} values of vctrl, not at the nominal one")
+    inl_mean, inl_sigma = mean_sigma(inl)
+    span_mean, span_sigma = mean_sigma(span)
+    lines = [
+        "# Delay chain under mismatch",
+        "",
+        f"Made by `{command}` on revision {revision()}, {netlist} netlists.",
+        f"Chain testbench at tt, {len(samples)} mismatch samples, each at the vctrl that the trim search",
+        f"finds on the nominal chain ({trims[0]:.4f} V), as the shared DLL will set it.",
+        "",
+        "| Figure | Mean | Sigma | Worst |",
+        "|---|---|---|---|",
+        f"| integral error (ps) | {inl_mean:.1f} | {inl_sigma:.1f} | {max(inl):.1f} |",
+        f"| span (ns) | {span_mean:.4f} | {span_sigma:.4f} | {min(span):.4f} to {max(span):.4f} |",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="signoff's folder of the spread run, holding spec/values.csv")
+    parser.add_argument("run", help="signoff's folder of the run, holding spec/values.csv")
     parser.add_argument("output", help="record file to write")
     parser.add_argument("--command", default="make mismatch")
+    parser.add_argument("--bench", choices=("spread", "chain"), default="spread")
     args = parser.parse_args(argv)
 
     run = pathlib.Path(args.run)
     try:
-        codes, flips = samples(run / "spec/spread")
-        text = record(codes, flips, signoff_figure(run / "spec/values.csv"), args.command)
+        if args.bench == "chain":
+            text = chain_record(chain_samples(run / "spec/chain"), chain_netlist(run), args.command)
+        else:
+            codes, flips = samples(run / "spec/spread")
+            text = record(codes, flips, signoff_figure(run / "spec/values.csv"), args.command)
     except (OSError, RecordError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
