@@ -45,6 +45,36 @@ CI, at the corner named.
 - **vpb settled slowly.** Sixteen large PMOS starving gates hung on a mirror leg of about 4 uA. They
   shrank to 0.3/0.5, since the PMOS side only times the clearing edge.
 
+## Drawn delay chain
+
+Figures in this section come from hand runs of the chain testbench on the extracted chain
+(capacitance only) at the corner named, and from `signoff run signoff/delay_chain.toml`.
+
+- **Act.c on the switch PMOS.** Its 0.6 um Activ stepped down to the starving PMOS's 0.3 um only
+  0.11 um past the gate. The wide part now runs 0.23 um past the gate.
+- **Gat.d on the 0.15 um devices.** The Activ widened for the contact 0.04 um from the gate. Narrow
+  devices now keep 0.14 um between contact and gate.
+- **The stop route kicked vctrl.** rstop first ran over the starving gates and coupled 1.0 fF into
+  vctrl. Each start lifted vctrl by 12 mV, stage delays rose from 487 to 508 ps along the chain, and
+  the integral error at ff_hot was 44 ps. rstop now runs over the vssa rail, which leaves 0.34 fF
+  and 38 to 40 ps.
+- **rstop and rstopb side by side** coupled 13 fF. They now run over opposite rails on different
+  layers, which leaves 2.5 fF, all inside the replica.
+- **Replica wiring too heavy.** One long track per net put 6.5 fF on rq and 3.8 fF on rqb, and the
+  replica took 532 ps at ss_cold. With the drains facing each other across the well edge and
+  narrower tracks, rq carries 4.4 fF and rqb 1.8 fF, and the replica takes 421 ps.
+- **The drawn replica is later than the estimated one.** Against the schematic's estimates the
+  chain input moved 15 ps later at tt, 36 ps at ss_cold and 6 ps at ff_hot (replica 254.6, 420.6
+  and 175.0 ps). The stop generator in the tap latches is a schematic with estimated loads, so its
+  estimates were set to the replica's extracted wiring (stop 8 fF, stopb 9.2 fF, qa and qb 4.4 fF,
+  1.8 fF on each flip-flop's slave node and 1.7 fF on the OR node), which keeps delta.
+- **Solver noise in the integral error.** The same extracted netlist read 36.7 ps in one
+  configuration and 23.9 ps in the other at tt, because tap times move by up to 15 ps with the
+  order of the subcircuits in the deck. The figure carries about 7 ps of such noise.
+- **The chain testbench searched vctrl itself** in ten bisection steps of 31 ns and took 113 to
+  137 s of CPU a corner. It now runs at the vctrl that the trim search finds on the nominal chain,
+  37 s at tt, and a mismatch sample keeps the nominal chain's vctrl, as the later DLL will.
+
 ## Logic and co-simulation
 
 - **Unknown outputs in the first Icarus run.** An initialiser on rst_n gives no falling edge, so
@@ -87,6 +117,56 @@ CI, at the corner named.
   16 %, and they stay.
   The whole `signoff run` took about 32 minutes on 8 cores in CI (1909 s for the rows, 33 s for the
   fault), against the 30 minutes that CI aims at.
+- **Row CPU, second round (schematic, hand runs at tt and level 1024 on one machine in one session).**
+  The first-cut row took 151.5 s and 14,478 points there. Each 8 ns clock half-period holds about 27
+  points. The 1 ns maximum step forces seven, and the rest fall in the first nanosecond after each
+  edge, where the pulse corners cut the step to about 2 ps and it doubles back over nine steps. The
+  co-simulated logic dominates: 400 ns of auto-zero took 3008 points with it and 1178 without it, and
+  XSPICE backed the time step up 707 times there. Bridge and d_cosim delays of 100 ps, 200 ps clock
+  and bridge edges, and trtol from 1 to 50 changed the count by under 6 %. The attempts:
+
+  | Setting | Points | CPU | Outcome |
+  |---|---|---|---|
+  | chgtol 3e-14 | 10,254 | 103 s | same codes, but the row stopped at 851 ns with the trimmed vctrl |
+  | 4 ns maximum step | 13,138 | 135 s | both trip delays 56 ps late |
+  | chgtol 3e-14 and 4 ns maximum step | | | stopped at 2419 ns |
+  | chgtol 5e-14 | | | stopped at 1834 ns |
+  | chgtol 1e-13 | 8,105 | 81 s | code 1025 |
+  | chgtol 3e-14 and abstol 1e-11 | | | stopped at 851 ns |
+  | chgtol 3e-14 and vntol 1e-5 | 10,248 | 107 s | no gain |
+  | chgtol 3e-14 and 0.5 ns maximum step (kept) | 12,692 | 114 to 124 s | runs at every corner and crossing tried |
+
+  The kept setting cut the five rows at tt from 128 to 150 s to 114 to 124 s (14 %), and level 1024
+  at ss_cold from 173 s to 132 s (24 %), with the same codes and flips within 10 ps. The trip delays
+  moved 22 to 32 ps, because the first cut's 1 ns step itself carried about 25 ps of step error (a
+  0.25 ns step agrees with the kept setting within 6 ps). Half was not reached. The rest of the cost
+  lies at the logic boundary, so the row stays over the plan's budget and is listed in
+  signoff/pending.
+- **Rows stopped on 'timestep too small' at the comparator output edges** (ff models, 3.63 and
+  1.32 V, -40 C, levels 48, 1024 and 1840, and at tt with some chgtol settings). The last accepted
+  step, 0.4 to 1 ns long, reached across the whole output edge, the down-shifter and the chain start,
+  and every retry failed down to 1e-21 s. The stop needs the chain on start and the co-simulated
+  logic together, and it did not move with itl4, trtol, the sparse solver or the bridge delays. A
+  0.5 ns maximum step keeps each output edge within reach of several steps, and every row of the
+  column testbench now runs at the three corners and at that crossing. The simulator-level cause
+  was not found.
+- **The logic was dead in the first trimmed row.** d_cosim reported 21 inputs against 0 ports,
+  because $ROOT inside the included co-simulation wrapper was never substituted, and level 1024 read
+  0. The trim command now writes the project's includes out in place before substituting, and a
+  port-count warning fails the run.
+- **The chain control was a constant keyed on vddl.** At ff models with 1.32 V and -40 C, 0.628 V
+  gave a 6.3 ns span. The column, spread, chain and edge testbenches now trim vctrl at the corner,
+  which finds 0.581 V there (schematic chain, span 7.96 ns).
+- **The trim search costs more than a tenth of a row.** Five steps of about 4 s each (20.4 s at tt,
+  19.6 s at ss_cold) against rows of 114 to 152 s. Half of each step is the 20 ns power-up, which
+  the chain needs to clear stage by stage, and the operating point that could replace it takes
+  about 4 s of gmin stepping at ss_cold. The search stays at five steps, because four leave the
+  span up to 1 % off, and the excess is listed in signoff/pending.
+- **The output stage draws 2.4 uA during auto-zero** (tt, level 1024, schematic), against the plan's
+  1.5 uA: 1.5 uA in the pull-up copy and 0.85 uA in its reference. With out high it draws 1.15 uA.
+  Averaged over a row it is 1.9 to 2.2 uA at tt, 1.8 to 1.9 uA at ss_cold and 2.4 to 2.7 uA at
+  ff_hot. Halving both copies would meet the budget but needs every testbench run again, so it is
+  listed in signoff/pending.
 - **The edge testbench missed its 50 ps placement.** It sets the comparator edge from the
   down-shifter delay at each corner. Delays read under trapezoidal integration were about 26 ps
   shorter than under gear, and the flips landed 67 to 93 ps before the clock edges. Read again
