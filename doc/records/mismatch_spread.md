@@ -8,6 +8,7 @@ signoff's mismatch_spread figure for the run is 0.502 LSB (tt level=1024.0, sigm
 |---|---|---|---|
 | code_lsb | 1023.990 | 0.502 | 0.502 |
 | flip_ps | -14.3 | 190.0 | 0.380 |
+
 At that revision the spread testbench was the plain column deck, with the chain's schematic and vctrl
 set to 0.662 V, the value that the trim search finds at tt. The sigma leaves 37 % margin to the
 specification's 0.8 LSB, so C1 and C2 stay at 2 pF.
