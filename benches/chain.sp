@@ -48,7 +48,8 @@ Xbb lb qb vddl 0 sg13g2_buf_1
 save start xchain.rstop tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 
 * TAP TIMES
-tran 100p 46n
+* The run goes on 26 ns past the falling start, the time that the row leaves for clearing.
+tran 100p 60n
 meas tran tstart when v(start)=vhalf rise=1 td=19.5n
 meas tran tin when v(xchain.rstop)=vhalf rise=1 td=19.5n
 let t = vector(16)
