@@ -91,21 +91,22 @@ CHAIN = pathlib.Path(__file__).resolve().parent / "cases" / "chain_run"
 
 def test_chain_samples_in_order():
     found = mismatch_record.chain_samples(CHAIN / "spec/chain")
-    assert found == [(23.0, 8.0, 0.622), (26.0, 8.01, 0.622), (29.0, 8.02, 0.622)]
+    assert found == [(23.0, 8.0, 0.622, 10.5), (26.0, 8.01, 0.622, 12.5), (29.0, 8.02, 0.622, 11.0)]
 
 
 def test_chain_record_worst_is_the_largest_error_in_either_order():
-    samples = [(29.0, 8.02, 0.622), (23.0, 8.0, 0.622), (26.0, 8.01, 0.622)]
+    samples = [(29.0, 8.02, 0.622, 11.0), (23.0, 8.0, 0.622, 12.5), (26.0, 8.01, 0.622, 10.5)]
     text = mismatch_record.chain_record(samples, "extracted", "make chain-mismatch")
     assert "| integral error (ps) | 26.0 | 3.0 | 29.0 |" in text
     assert "| span (ns) | 8.0100 | 0.0100 | 8.0000 to 8.0200 |" in text
+    assert "| clearing after start falls (ns) | 11.33 | 1.04 | 12.50 |" in text
     text = mismatch_record.chain_record(list(reversed(samples)), "extracted", "make chain-mismatch")
     assert "| 29.0 |" in text
 
 
 def test_chain_record_refuses_samples_trimmed_apart():
     with pytest.raises(mismatch_record.RecordError):
-        mismatch_record.chain_record([(23.0, 8.0, 0.622), (26.0, 8.01, 0.640)], "extracted", "x")
+        mismatch_record.chain_record([(23.0, 8.0, 0.622, 10.5), (26.0, 8.01, 0.640, 10.5)], "extracted", "x")
 
 
 def test_chain_netlist_reads_the_extracted_chain():

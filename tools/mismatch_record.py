@@ -52,11 +52,11 @@ def samples(bench_folder):
 
 
 def chain_samples(bench_folder):
-    """inl_ps, span_ns and the trimmed vctrl of every sample folder of the chain bench."""
+    """inl_ps, span_ns, the trimmed vctrl and clear_ns of every sample folder of the chain bench."""
     logs = sorted(pathlib.Path(bench_folder).glob("*_sample_*/command.log"))
     if not logs:
         raise RecordError(f"no sample logs under {bench_folder}")
-    return [tuple(figure(log.read_text(), name, log) for name in ("inl_ps", "span_ns", "vctrl_v"))
+    return [tuple(figure(log.read_text(), name, log) for name in ("inl_ps", "span_ns", "vctrl_v", "clear_ns"))
             for log in logs]
 
 
@@ -120,6 +120,7 @@ def chain_netlist(run):
 def chain_record(samples, netlist, command):
     inl = [sample[0] for sample in samples]
     span = [sample[1] for sample in samples]
+    clear = [sample[3] for sample in samples]
     trims = sorted({sample[2] for sample in samples})
     if len(trims) != 1:
         raise RecordError(f"the samples ran at {len(trims)} values of vctrl, not at the nominal one")
@@ -136,6 +137,7 @@ def chain_record(samples, netlist, command):
         "|---|---|---|---|",
         f"| integral error (ps) | {inl_mean:.1f} | {inl_sigma:.1f} | {max(inl):.1f} |",
         f"| span (ns) | {span_mean:.4f} | {span_sigma:.4f} | {min(span):.4f} to {max(span):.4f} |",
+        f"| clearing after start falls (ns) | {mean_sigma(clear)[0]:.2f} | {mean_sigma(clear)[1]:.2f} | {max(clear):.2f} |",
         "",
     ]
     return "\n".join(lines)
