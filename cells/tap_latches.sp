@@ -31,7 +31,8 @@ XMNKa qba qa ka vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=
 XMNRa ka rstb vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ opens the keeper during reset
 XMPQa qa qba vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ drives OR input and the logic buffer
 XMNQa qa qba vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ drives OR input and the logic buffer
-Cqa qa vssa 2f $ estimate, route to the logic
+Cqa qa vssa 4.4f $ estimate, as the replica's extracted rq
+Cqba qba vssa 1.8f $ estimate, as the replica's extracted rqb
 
 * FLIP-FLOP B MASTER
 XMPMb1 mpb dn vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.2900p ad=0.2900p ps=2.58u pd=2.58u $ clocked inverter, sets the setup time
@@ -49,7 +50,8 @@ XMNKb qbb qb kb vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=
 XMNRb kb rstb vssa vssa sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ opens the keeper during reset
 XMPQb qb qbb vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.1740p ad=0.1740p ps=1.78u pd=1.78u $ drives OR input and the logic buffer
 XMNQb qb qbb vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ drives OR input and the logic buffer
-Cqb qb vssa 2f $ estimate, route to the logic
+Cqb qb vssa 4.4f $ estimate, as the replica's extracted rq
+Cqbb qbb vssa 1.8f $ estimate, as the replica's extracted rqb
 
 * OR AND LATCH-CLOCK BUFFER
 XMNOsa nors qa vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1450p ad=0.1450p ps=1.58u pd=1.58u $ OR, either input alone
@@ -60,8 +62,10 @@ XMPSs stop nors vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.5800p ad=0.5800p p
 XMNSs stop nors vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2900p ad=0.2900p ps=2.58u pd=2.58u $ stop, 32 latch gates and wire
 XMPBs stopb stop vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.4350p ad=0.4350p ps=3.58u pd=3.58u $ stopb, 32 latch gates and wire
 XMNBs stopb stop vssa vssa sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.2175p ad=0.2175p ps=2.08u pd=2.08u $ stopb, 32 latch gates and wire
-Cstop stop vssa 10f $ estimate, stop route along 16 latches
-Cstopb stopb vssa 10f $ estimate, stopb route along 16 latches
+* The stop generator keeps the replica's extracted wiring, so that delta stays as drawn.
+Cnors nors vssa 1.7f $ estimate, as the replica's extracted OR node
+Cstop stop vssa 8f $ estimate, as the replica's extracted stop route
+Cstopb stopb vssa 9.2f $ estimate, as the replica's extracted stopb route
 
 * LATCH 16
 XMPI16 pi16 tap16 vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.0870p ad=0.0870p ps=1.18u pd=1.18u $ input, light tap load
