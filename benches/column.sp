@@ -38,7 +38,10 @@ Rpix pix_src pix 1k
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm_ref 1k
 Vctrl vctrl_src 0 {vctrl_set}
-Rctrl vctrl_src vctrl 10k
+Rctrl vctrl_src vctrl 1k
+* The DLL's output, 1 kOhm and its filter capacitor. A 10 kOhm node with no capacitor stalled
+* the solver at some comparator flips.
+XCctrl vctrl 0 cap_cmim w=20u l=20u
 
 * AUTO-ZERO CONTROLS
 * The prefix closes both loops at the operating point, opens them at 40 ns and lets the ramp flip the comparator.

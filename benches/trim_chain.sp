@@ -5,8 +5,10 @@ Chain span at one vctrl, the delay chain loaded by the tap latches
 * 20 ns, for the mirror leg to settle and for the power-up state to clear stage by stage.
 Vvddl vddl 0 pwl(0 0 1n {vddl})
 Vctrl vctrl_src 0 {vtrim}
-Rctrl vctrl_src vctrl 10k
-Cctrl vctrl 0 50f
+Rctrl vctrl_src vctrl 1k
+* The DLL's output, 1 kOhm and its filter capacitor. A 10 kOhm node with no capacitor stalled
+* the solver at some comparator flips.
+XCctrl vctrl 0 cap_cmim w=20u l=20u
 
 * START EDGE
 * A 2 ns comparator edge on the 3.3 V supply through the output stage resistance.
