@@ -18,7 +18,7 @@ module column_logic (
 );
 
   // ROW PHASES
-  localparam int unsigned LAST_PHASE = 170;  // the next edge is p = 171, the next row's p = 0
+  localparam int unsigned LAST_PHASE = 170;  // last count edge, also the next row's p = 0 in a row of 170 clocks
   localparam int unsigned RESET_START = 40;
   localparam int unsigned RESET_READ = 105;
   localparam int unsigned SIGNAL_START = 106;
@@ -35,11 +35,13 @@ module column_logic (
   logic        reset_over;
 
   // PHASE OF THIS EDGE
+  // The edge after the last count edge reads the signal conversion whatever row_sync does there,
+  // because in a row of 170 clocks it is already the next row's first edge, with row_sync high.
   logic [7:0] edge_phase;
   logic       wrap;
 
   always_comb begin
-    wrap = running && !row_sync && phase == LAST_PHASE;
+    wrap = running && phase == LAST_PHASE;
     if (row_sync)
       edge_phase = 8'd1;
     else if (!running || wrap)
