@@ -4,6 +4,8 @@ Design review
 The plan of the column was reviewed before any circuit was drawn, by reading and hand calculation only.
 Each finding below came with a failing case, and the plan was changed before design work started.
 No limit of the specification was eased. A second reading of the plan later added the cases S1 and S2.
+The review of the first landing added D1 to D5, and a review of the plan's additions added P1 to P5
+(P3 is D5, and P4 comes with the error model).
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +81,62 @@ No limit of the specification was eased. A second reading of the plan later adde
        auto-zero level with no hold. OPA1's clip range lies within those 48 LSB.
      - column testbench, trip_delay_rst_ns and trip_delay_sig_ns at each level; the two conversions
        agree within 46 ps at every corner and level (schematic)
+   * - D1
+     - vctrl and the edge testbench's down-shifter delays were constants keyed on vddl. At ss models
+       with 2.97 and 1.08 V and 85 C they took the -40 C values, and the edge testbench read 1.59 and
+       1.61 LSB.
+     - breaks edge_codes at a crossing
+     - The column, spread, chain and edge testbenches are commands that search vctrl in five steps on
+       the nominal chain with its latch load at the corner being run. The edge testbench reads the
+       down-shifter delay in a short run at the corner and places its flips 50 ps before the edges.
+     - edge testbench at the three corners and the slow-hot crossing, printing vctrl, span and lead;
+       0.40 to 0.60 LSB with the flips 50.1 to 52.7 ps ahead (make crossings, doc/crossings.md)
+   * - D2
+     - At ff models with 3.63 and 1.32 V and -40 C the column row stopped on 'timestep too small' at
+       the comparator flips.
+     - the column is not shown working at a crossing
+     - A 0.5 ns step limit, and vctrl fed through 1 kOhm and a 0.6 pF MIM capacitor. The
+       simulator-level cause was not found (design notes, Whole column).
+     - column testbench at levels 48 and 1840 at every crossing (make crossings)
+   * - D3
+     - A second draw of 24 samples gave 0.72 LSB sigma against CI's 0.58 LSB.
+     - erodes mismatch_spread
+     - 100 samples decide. They read 0.502 LSB sigma, 37 % under the limit, so C1 and C2 stay 2 pF.
+     - make mismatch (doc/records/mismatch_spread.md)
+   * - D4
+     - A column row kept 11,845 time points, 62 % of them in the first nanosecond after a clock edge,
+       and took 100 to 333 s of CPU.
+     - erodes the CI time aim
+     - chgtol 3e-14 and a 0.5 ns step limit, 14 % less CPU at tt and 24 % at ss_cold. Half was not
+       reached in eight recorded attempts, because most points sit at the logic boundary.
+     - design notes, Whole column; listed in signoff/pending as row_cpu_budget
+   * - D5
+     - The logic read the signal conversion only with row_sync low on the edge after phase 170, so
+       rows of 170 clocks never updated dout.
+     - breaks the 2.72 us row
+     - The signal conversion is read on that edge whatever row_sync does.
+     - edge testbench, two rows 2720 ns apart with valid high on the second; a three-row Icarus run
+       of 170 and 171 clocks
+   * - P1
+     - 87 column rows at up to 333 s of CPU, with a vctrl search of about a minute before each, ran
+       49 to 71 minutes on 8 cores.
+     - erodes the CI time aim
+     - The search is five short transients of the chain and its latch load, about 20 s. It stays over
+       the plan's tenth of a row and is listed in signoff/pending.
+     - CI's wall time in the README
+   * - P2
+     - The drawn chain failed LVS on its estimated capacitors, and without them the replica lost the
+       stop route's load, so delta grew.
+     - breaks the chain's sign-off and erodes edge_codes
+     - The estimates left the schematic, the dummies are shorted, and the replica's stop route is
+       drawn as long as the stop route along the 16 latches. The stop generator's estimates took the
+       replica's extracted wiring.
+     - signoff/delay_chain.toml (DRC, LVS, chain_inl_drawn), edge testbench on the extracted chain
+       printing delta (110 to 162 ps)
+   * - P5
+     - At a code boundary the reset conversion's noise is a coin toss that the SNDR budget left out.
+     - erodes sndr
+     - The budget counts the reset position, and the model testbench will print SNDR at the block
+       runs' reset position and the lowest over eight positions.
+     - not built yet, listed in signoff/pending with the error model
+

@@ -77,6 +77,12 @@ Figures in this section come from hand runs of the chain testbench on the extrac
 
 ## Logic and co-simulation
 
+- **A 170-clock row was never read.** The logic read the signal conversion only with row_sync low on
+  the edge after phase 170, and on a 2720 ns row that edge carries the next row's row_sync. It now
+  reads there whatever row_sync does. A three-row Icarus run with a stop on the last edge (k = 64)
+  gave the same codes for rows of 170 and 171 clocks, and the edge testbench reads its second row
+  2720 ns after the first with valid high.
+
 - **Unknown outputs in the first Icarus run.** An initialiser on rst_n gives no falling edge, so
   the asynchronous reset never ran. The testbench drives rst_n from x to 0.
 - **Icarus 13 returns 1 from $isunknown on a fully known concatenation.** Unknown checks use the
@@ -150,6 +156,13 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   0.5 ns maximum step keeps each output edge within reach of several steps, and every row of the
   column testbench now runs at the three corners and at that crossing. The simulator-level cause
   was not found.
+- **The row stopped again at the slow-hot crossing** (ss models, 2.97 and 1.08 V, 85 C, level 1840,
+  'timestep too small' at 859.9 ns, the reset conversion's flip), with the 0.5 ns step limit in
+  place. vctrl then came through 10 kOhm with no capacitor, a high-impedance node on sixteen
+  starving gates that the stop route kicks at every start. With a 0.6 pF MIM capacitor on vctrl the
+  same deck ran (106 s, 12,529 points), as did a 0.25 ns step limit (127 s) and the default chgtol
+  (135 s, one code off). Every testbench that holds the chain now feeds vctrl through 1 kOhm and that
+  capacitor, the DLL's output filter, which also settles within the trim's 20 ns power-up.
 - **The logic was dead in the first trimmed row.** d_cosim reported 21 inputs against 0 ports,
   because $ROOT inside the included co-simulation wrapper was never substituted, and level 1024 read
   0. The trim command now writes the project's includes out in place before substituting, and a
@@ -167,6 +180,24 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   Averaged over a row it is 1.9 to 2.2 uA at tt, 1.8 to 1.9 uA at ss_cold and 2.4 to 2.7 uA at
   ff_hot. Halving both copies would meet the budget but needs every testbench run again, so it is
   listed in signoff/pending.
+- **Flips were placed from constants keyed on vddl**, 41 ps off at the slow-hot crossing. The edge
+  testbench now trims vctrl at the corner and reads the down-shifter delay in a short run with the
+  same comparator edge, loads and logic buffers, and its flips land 50.1 to 52.7 ps ahead of the
+  edges (schematic chain, edge testbench at the three corners and both temperature crossings).
+- **Start timing depended on the time-step history.** Under gear at reltol 1e-3 with 1 ns steps,
+  start crossed up to 124 ps off, and the replica delay read 139 ps instead of 237 ps. Corners every
+  50 ps along the comparator's rising edge keep the step fine over each flip, which agrees with
+  reltol 1e-4 within 0.3 ps.
+- **A held latch flipped with 1 ns steps.** When its tap rose behind the closed latch, the integrator
+  jumped to the latch's other state (ff_hot, short timing deck). It is numerical, and a 100 ps step
+  limit or reltol 1e-4 holds the latch. The timing deck runs with 100 ps steps, and the edge and
+  column rows with 0.5 ns.
+- **One edge mismatch sample stopped on 'timestep too small'** (sample 19 of 24 at tt, 809 ns,
+  10 kOhm vctrl and 1 ns steps). It ran at reltol 1e-4 by hand. The run has not been repeated with
+  the vctrl filter and the 0.5 ns step limit, and it stays a listed miss in the record.
+- **The arm window reads 148 to 316 ps** (ff_hot to ss_cold, schematic chain, make edge-sweep),
+  just outside the plan's 150 to 300 ps. The sweep keeps every code within 0.60 LSB across each
+  edge, and a + delta stays under one stage, so the circuit was not changed.
 - **The edge testbench missed its 50 ps placement.** It sets the comparator edge from the
   down-shifter delay at each corner. Delays read under trapezoidal integration were about 26 ps
   shorter than under gear, and the flips landed 67 to 93 ps before the clock edges. Read again
