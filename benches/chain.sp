@@ -43,6 +43,7 @@ Xb16 l16 q16 vddl 0 sg13g2_buf_1
 Xba la qa vddl 0 sg13g2_buf_1
 Xbb lb qb vddl 0 sg13g2_buf_1
 
+.options method=gear reltol=1e-4
 .csparam vhalf={vddl/2}
 .csparam vtop={vddl}
 

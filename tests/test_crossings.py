@@ -48,3 +48,16 @@ def test_missing_run_fails():
 def test_garbled_value_fails():
     with pytest.raises(SystemExit):
         crossings.values(CASES / "garbled")
+
+
+def test_netlists_names_the_drawn_block(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists/delay_chain.spice").write_text("")
+    (tmp_path / "netlists/comparator.schematic.spice").write_text("")
+    assert crossings.netlists([tmp_path]) == "the extracted netlist of delay_chain and the other blocks' schematics"
+
+
+def test_netlists_of_schematics_alone(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists/comparator.schematic.spice").write_text("")
+    assert crossings.netlists([tmp_path]) == "the schematic netlists"

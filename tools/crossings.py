@@ -68,12 +68,21 @@ def table(records, rows, corners):
     return "\n".join(lines)
 
 
+def netlists(folders):
+    """signoff keeps a drawn cell's extracted netlist as CELL.spice beside the schematics' CELL.schematic.spice."""
+    drawn = sorted({path.name[:-len(".spice")] for folder in folders
+                    for path in (pathlib.Path(folder) / "netlists").glob("*.spice")
+                    if not path.name.endswith(".schematic.spice")})
+    if not drawn:
+        return "the schematic netlists"
+    return f"the extracted netlist of {', '.join(drawn)} and the other blocks' schematics"
+
+
 def main(argv):
     if len(argv) < 3:
         sys.exit("usage: crossings.py OUTPUT RUN_FOLDER...")
     records = [record for folder in argv[2:] for record in values(folder)]
     corners = [corner["name"] for corner in tomllib.loads(CROSSINGS.read_text())["corner"]]
-    netlists = sorted({record[4] for record in records})
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     text = "\n\n".join([
@@ -86,7 +95,7 @@ def main(argv):
             for corner in tomllib.loads(CROSSINGS.read_text())["corner"]),
         table(records, limits(), corners),
         f"Made by `make crossings` at commit {commit}, from `signoff sim studies/crossings.toml` "
-        f"on the {' and '.join(netlists)} netlists. The column testbench runs levels 48 and 1840 only.",
+        f"on {netlists(argv[2:])}. The column testbench runs levels 48 and 1840 only.",
     ])
     pathlib.Path(argv[1]).write_text(text + "\n")
 

@@ -57,14 +57,21 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic and converts one row at each level of the column testbench at tt, printing the codes |
-| `make test` | what CI runs: the project's pytest cases, then `signoff run` on `signoff/column_adc.toml`, then the open items |
+| `make` | builds the logic and the chain's layout, and converts one row at each level of the column testbench at tt |
+| `make test` | what CI runs: the project's pytest cases, then `signoff run` on `signoff/column_adc.toml` and `signoff/delay_chain.toml`, then the open items |
 | `make sim BENCH=chain CORNER=ss_cold` | one testbench at one corner |
+| `make layout` | draws the delay chain into build/layout/delay_chain.gds (`make layout-png` renders doc/delay_chain_layout.png) |
+| `make crossings` | the short testbenches and the column at levels 48 and 1840 at the crossings of the supply, temperature and passive ranges, recorded in doc/crossings.md |
+| `make mismatch`, `make chain-mismatch` | 100 mismatch samples of the spread and chain testbenches at tt, recorded in doc/records |
+| `make edge-sweep`, `make edge-mismatch` | the arm window and delta, the flip swept across each edge in 50 ps steps, and 24 edge samples, recorded in doc/records |
 | `make tables` | regenerates the gm/ID and stage-delay tables (generated files, committed with their generators) |
 
-Tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Python 3 with numpy and pytest, the
-IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python packages and checks
-that the rest is present.
+The targets after `make layout` run outside CI, because each takes from 20 minutes to over an hour on
+8 cores.
+
+Tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout (used by
+`signoff` for DRC, LVS and extraction), Python 3 with numpy, pytest and gdstk, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python packages and checks that the rest is present.
 
 ## Blocks
 
@@ -73,11 +80,21 @@ that the rest is present.
 | sampler | cells/sampler.sp | cap_cmim, sg13_hv switches | ramp pix vcm_ref inn inp o1n o1p az1 az1b vdda vssa |
 | comparator | cells/comparator.sp | sg13_hv at 3.3 V, cap_cmim | inn inp o1n o1p az2 az2b ibias out vdda vssa |
 | downshifter | cells/downshifter.sp | sg13_hv inverter on vddl, sg13_lv inverters | in start vddl vssa |
-| delay_chain | cells/delay_chain.sp | sg13_lv | start vctrl tap16 ... tap1 vddl vssa |
+| delay_chain | cells/delay_chain.sp, drawn by layout/delay_chain.py | sg13_lv | start vctrl tap16 ... tap1 vddl vssa |
 | tap_latches | cells/tap_latches.sp | sg13_lv, rppd | tap16 ... tap1 start arm tdc_rst cnt_clk cnt_clkb q16 ... q1 qa qb vddl vssa |
 | column | cells/column.sp | the five cells above | ramp pix vcm_ref az1 az1b az2 az2b ibias vctrl cnt_clk cnt_clkb arm tdc_rst q16 ... q1 qa qb out start vdda vddl vssa |
 | column_logic | rtl/column_logic.sv | SystemVerilog | cnt_clk rst_n row_sync qa qb q[16:1] tdc_rst arm dout[10:0] valid flag over_range |
 | column_logic_cosim | sim/column_logic_cosim.sp | kit buffers, XSPICE bridges, d_cosim | cnt_clk row_sync rst_n qa qb q16 ... q1 tdc_rst arm d10 ... d0 valid flag over_range vddd vssd |
+
+The delay chain is drawn by `layout/delay_chain.py` (gdstk) as a strip 8.0 um wide and 96.2 um tall
+(769.6 um2, signoff's delay_chain.area_um2). From the bottom it holds the stop-path replica with its
+latch-clock load, the mirror leg, a shorted dummy stage, the 16 stages stepped upward in one
+orientation and a second dummy. vctrl and vpb run its full height on Metal2, every tap leaves on a
+3.5 um Metal3 stub on the latch side, and the replica's stop route is drawn as long as the stop route
+along the 16 latches. Every testbench that holds the chain simulates its extracted netlist
+(capacitance only, 71.5 fF of wiring).
+
+![Delay chain layout, bottom at the left](doc/delay_chain_layout.png)
 
 Against the plan's port list, the column logic has an active-low asynchronous reset (rst_n), and
 `column.sp` brings out `out` and `start` for the testbenches. Every logic input enters its bridge
@@ -85,7 +102,10 @@ through an sg13g2_buf_1, and tdc_rst and arm leave through one, so each analog b
 load.
 
 The bench supplies the ramp, the pixel, both clocks, row_sync, az1 and az2 (with their complements),
-ibias (0.5 uA from vdda, counted in the column power) and vctrl. The column testbench drives the ramp
+ibias (0.5 uA from vdda, counted in the column power) and vctrl. vctrl comes through 1 kOhm and a
+0.6 pF MIM capacitor, as from the later DLL's output filter, at the value that a five-step search on
+the nominal chain with its latch load finds at the corner being run (`benches/trim.py`). A mismatch
+sample keeps the nominal chain's vctrl, as the shared DLL will. The column testbench drives the ramp
 and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges. The
 ramp and pixel driver impedances must match, as the design notes explain under Comparator.
 
@@ -93,4 +113,6 @@ ramp and pixel driver impedances must match, as the design notes explain under C
 
 - `doc/design_review.rst`: the plan's review cases, their fixes and the testbench that covers each.
 - `doc/design_notes.md`: design failures met while building, with cause and fix.
+- `doc/crossings.md`: the blocks at the crossings of the specification's ranges.
+- `doc/records/`: the long mismatch runs, the edge sweep with the arm window and delta.
 - `signoff/pending`: every limit not yet met and every part of the specification not yet built.

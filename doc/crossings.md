@@ -1,0 +1,22 @@
+# Corner crossings
+
+The column's blocks at the crossings that the specification's ranges allow, beyond the three corners that CI runs. Each cell is the worst value of the row at that crossing.
+
+| Crossing | Process | Supplies | Temperature | Passives |
+|---|---|---|---|---|
+| ss_hot | ss | 2.97 V and 1.08 V | 85 C | wcs |
+| ff_cold | ff | 3.63 V and 1.32 V | -40 C | bcs |
+| ff_hot_low | ff | 2.97 V and 1.08 V | 85 C | bcs |
+| ss_cold_bcs | ss | 2.97 V and 1.08 V | -40 C | bcs |
+| ff_hot_wcs | ff | 3.63 V and 1.32 V | 85 C | wcs |
+
+| Row | Limit | ss_hot | ff_cold | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| Auto-zero residue after 600 ns, ADC input referred | at most 122 uV | 75.7 | 55.6 | 51.5 | 59.9 | 77.5 |
+| Code error with the flip 50 ps before a clock edge, extracted chain | at most 1 LSB | 0.598 | 0.406 | 0.404 | 0.404 | 0.406 |
+| Delay chain integral error over 8 ns, extracted | at most 250 ps | 30.4 | 16.8 | 21.4 | 25.8 | 14.5 |
+| Comparator noise, ADC input referred, .noise estimate | at most 150 uV | 102 | 83.6 | 114 | 83.8 | 111 |
+| Phase margin of each auto-zero loop | at least 60 deg | 93.5 | 94.6 | 94.2 | 93.5 | 94.8 |
+| Whole column converts CDS rows, every corner | at most 2 LSB | 1 | 1 | 1 | 0 | 1 |
+
+Made by `make crossings` at commit 3f6e14a, from `signoff sim studies/crossings.toml` on the extracted netlist of delay_chain and the other blocks' schematics. The column testbench runs levels 48 and 1840 only.
