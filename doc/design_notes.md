@@ -140,22 +140,24 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   | chgtol 1e-13 | 8,105 | 81 s | code 1025 |
   | chgtol 3e-14 and abstol 1e-11 | | | stopped at 851 ns |
   | chgtol 3e-14 and vntol 1e-5 | 10,248 | 107 s | no gain |
-  | chgtol 3e-14 and 0.5 ns maximum step (kept) | 12,692 | 114 to 124 s | runs at every corner and crossing tried |
+  | chgtol 3e-14 and 0.5 ns maximum step | 12,692 | 114 to 124 s | ran at every corner, but stopped 2 of 24 mismatch samples in CI |
+  | 0.5 ns maximum step (kept) | 16,900 | 142 to 147 s | runs the two samples that stopped |
 
-  The kept setting cut the five rows at tt from 128 to 150 s to 114 to 124 s (14 %), and level 1024
-  at ss_cold from 173 s to 132 s (24 %), with the same codes and flips within 10 ps. The trip delays
-  moved 22 to 32 ps, because the first cut's 1 ns step itself carried about 25 ps of step error (a
-  0.25 ns step agrees with the kept setting within 6 ps). Half was not reached. The rest of the cost
-  lies at the logic boundary, so the row stays over the plan's budget and is listed in
-  signoff/pending.
+  With chgtol the five rows at tt took 114 to 124 s against 128 to 150 s (14 %), with the same codes
+  and flips within 10 ps. The trip delays moved 22 to 32 ps, because the first cut's 1 ns step
+  itself carried about 25 ps of step error (a 0.25 ns step agrees with the 0.5 ns one within 6 ps).
+  CI's spread run then stopped two samples on 'timestep too small' (sample 23 at 0.78 ns, sample 16
+  at the signal flip), and both ran with chgtol at its default. The kept setting is gear at reltol
+  1e-3 with a 0.5 ns maximum step, which costs about as much as the first cut (runs at tt under load,
+  not comparable to the figures above). No CPU was saved. The rest of the cost lies at the logic
+  boundary, so the row stays over the plan's budget and is listed in signoff/pending.
 - **Rows stopped on 'timestep too small' at the comparator output edges** (ff models, 3.63 and
   1.32 V, -40 C, levels 48, 1024 and 1840, and at tt with some chgtol settings). The last accepted
   step, 0.4 to 1 ns long, reached across the whole output edge, the down-shifter and the chain start,
   and every retry failed down to 1e-21 s. The stop needs the chain on start and the co-simulated
   logic together, and it did not move with itl4, trtol, the sparse solver or the bridge delays. A
-  0.5 ns maximum step keeps each output edge within reach of several steps, and every row of the
-  column testbench now runs at the three corners and at that crossing. The simulator-level cause
-  was not found.
+  0.5 ns maximum step keeps each output edge within reach of several steps. The simulator-level
+  cause was not found.
 - **The row stopped again at the slow-hot crossing** (ss models, 2.97 and 1.08 V, 85 C, level 1840,
   'timestep too small' at 859.9 ns, the reset conversion's flip), with the 0.5 ns step limit in
   place. vctrl then came through 10 kOhm with no capacitor, a high-impedance node on sixteen
