@@ -89,15 +89,17 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
      - The column, spread, chain and edge testbenches are commands that search vctrl in five steps on
        the nominal chain with its latch load at the corner being run. The edge testbench reads the
        down-shifter delay in a short run at the corner and places its flips 50 ps before the edges.
-     - edge testbench at the three corners and the slow-hot crossing, printing vctrl, span and lead;
-       0.40 to 0.60 LSB with the flips 50.1 to 52.7 ps ahead (make crossings, doc/crossings.md)
+     - the row edge_codes_slow_hot of the CI configuration, and the edge testbench at the three
+       corners and every crossing, printing vctrl, span and lead; 0.40 to 0.60 LSB on the extracted
+       chain with the flips 50.3 to 52.3 ps ahead (CI, make crossings)
    * - D2
      - At ff models with 3.63 and 1.32 V and -40 C the column row stopped on 'timestep too small' at
        the comparator flips.
      - the column is not shown working at a crossing
      - A 0.5 ns step limit, and vctrl fed through 1 kOhm and a 0.6 pF MIM capacitor. The
        simulator-level cause was not found (design notes, Whole column).
-     - column testbench at levels 48 and 1840 at every crossing (make crossings)
+     - the rows function_fast_cold and function_slow_hot of the CI configuration, and the column
+       testbench at levels 48 and 1840 at every crossing (make crossings)
    * - D3
      - A second draw of 24 samples gave 0.72 LSB sigma against CI's 0.58 LSB.
      - erodes mismatch_spread

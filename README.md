@@ -24,30 +24,52 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 
 ## Results
 
-All figures below are schematic simulations (kit models, junction areas and estimated wire loads,
-no extraction), from the whole `signoff run signoff/column_adc.toml` that CI ran on this revision.
-Nothing is signed off: the verdict is SIGNOFF OPEN, with the open items in `signoff/pending`.
+The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
+`signoff/delay_chain.toml` that the clean-clone CI ran on this revision. The delay chain is its
+extracted layout (capacitance only), and every other block is a schematic with junction areas and
+estimated wire loads. Nothing is signed off as a whole: the column's verdict is SIGNOFF OPEN, with
+the open items in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
-| Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
-| Analog power of the column, averaged over a row | at most 80 uW | 60.2 to 61.3 | (45.0 to 46.8) | (75.3 to 75.9) | column |
+| Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 to 1 | column |
+| Analog power of the column, averaged over a row | at most 80 uW | 59.4 to 60.5 | (44.1 to 45.9) | (74.5 to 75.1) | column |
 | Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 65.7 | 51.2 | 49.3 | autozero |
-| Code error, flip 50 ps before a CNT_CLK / CNT_CLKb edge | at most 1 LSB (extracted) | 0.59 / 0.60 | 0.64 / 0.62 | 0.41 / 0.40 | edge |
-| Chain integral error over 8 ns | at most 250 ps (extracted) | 19.1 | 21.6 | 26.9 | chain |
-| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.58 | | | column (spread) |
-| Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
-| Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
+| Code error, flip 50 ps before a CNT_CLK / CNT_CLKb edge, extracted chain | at most 1 LSB | 0.40 / 0.40 | CI_EDGE_SS | CI_EDGE_FF | edge |
+| Chain integral error over 8 ns, extracted | at most 250 ps | 24.9 | 26.5 | 15.6 | chain |
+| Chain integral error over 8 ns, drawn chain's own configuration | at most 250 ps | CI_DC_TT | CI_DC_SS | CI_DC_FF | chain (delay_chain.toml) |
+| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | CI_SPREAD | | | spread |
+| Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | CI_NOISE | | | noise |
+| Phase margin, az1 / az2 loop | at least 60 deg | CI_PM | | | stability |
 | Model agreement, SNDR, logic testbench, reset test, flow | | not built yet | | | |
 
-The specification states the power at tt alone; the other corners are given in parentheses. The edge
-and chain rows are met on the schematic, but the specification states them on the extracted chain,
-which is not drawn yet. Beside the codes, the column testbench prints each conversion's trip delay:
-the two conversions agree within 26 ps at tt, 46 ps at ss_cold and 21 ps at ff_hot over the five
-levels, and the reset code is 105 to 106 (tt), 119 to 120 (ss_cold) and 100 to 101 (ff_hot) LSB
-against the plan's limit of 176. The edge testbench lands its flips 42 to 65 ps before the clock
-edges, and its reference flip sits mid-code, so its own rounding adds about 0.4 to 0.6 LSB. One column
-row takes 270 to 333 s of CPU.
+The specification states the power at tt alone, and the other corners are given in parentheses.
+The crossings that once stopped a row or missed it are kept as rows at one corner each: the column
+at ss models with 2.97 and 1.08 V and 85 C (levels 48 and 1840, CI_SLOWHOT LSB), the column at ff
+models with 3.63 and 1.32 V and -40 C (levels 48, 1024 and 1840, CI_FASTCOLD LSB), and the edge
+testbench at the slow-hot crossing (CI_EDGE_SH LSB). The drawn chain's configuration passes DRC and
+LVS, and its layout fault (tap labels in the schematic's port order) is caught by LVS.
+
+Every row that holds the chain runs at the vctrl that the trim search finds at its corner: 0.626 V
+at tt, 0.710 V at ss_cold and 0.592 V at ff_hot, for a span of 7.99, 7.94 and 8.01 ns in the trim
+deck. The column testbench prints each conversion's trip delay beside its code. The two conversions
+agree within 54 ps at every level and corner, and the reset code is 105 to 106 (tt), 119 to 120
+(ss_cold) and 100 to 101 (ff_hot) LSB against the plan's limit of 176. The edge testbench places
+its flips 50.3 to 52.3 ps ahead of the edges, and its reference flip sits mid-code, so its own
+rounding adds about 0.4 LSB. delta reads 109 to 120 ps at tt and 153 to 162 ps at ss_cold.
+
+Outside CI, each on the revision its record names:
+
+| Run | Result | Record |
+|---|---|---|
+| `make crossings`, five crossings of process, supplies, temperature and passives | every row met, column code errors 0 to 1 LSB | doc/crossings.md |
+| `make mismatch`, 100 samples of the spread testbench at tt | 0.502 LSB sigma | doc/records/mismatch_spread.md |
+| `make chain-mismatch`, 100 samples of the chain at tt, at the nominal chain's vctrl | integral error 51 ps mean, 127 ps worst; span sigma 56 ps | doc/records/chain_mismatch.md |
+| `make edge-sweep`, the flip across each edge in 50 ps steps (schematic chain) | every code within 0.60 LSB; arm window 148 to 316 ps, delta 52 to 129 ps | doc/records/edge_sweep.md |
+| `make edge-mismatch`, 24 samples at tt (schematic chain) | 23 samples within 0.60 LSB, sample 19 stopped on 'timestep too small' | doc/records/edge_mismatch.md |
+
+One column row takes CI_ROWCPU s of CPU and its trim search about 20 s more, and an edge row with its
+trim and placement runs takes CI_EDGECPU s. The whole CI run took CI_WALL minutes on 8 cores.
 
 ## Using it
 

@@ -165,11 +165,12 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   same deck ran (106 s, 12,529 points), as did a 0.25 ns step limit (127 s) and the default chgtol
   (135 s, one code off). Every testbench that holds the chain now feeds vctrl through 1 kOhm and that
   capacitor, the DLL's output filter, which also settles within the trim's 20 ns power-up.
-- **The trim search and the chain testbench disagree at the fast crossings.** At ff_hot_low and
-  ff_hot_wcs the chain testbench reads a span of 7.80 and 7.87 ns at the vctrl for which the trim
-  search read 7.93 and 8.00 ns (make crossings). The two decks differ in reltol (1e-4 against 1e-3),
-  the logic buffers on q and the falling start. At reltol 1e-3 the chain testbench read 7.84 ns at
-  ff_hot_low, so the rest of the gap is not explained yet. At tt they agree within 5 ps.
+- **The trim search and the chain testbench disagree at the fast corners.** At ff_hot the chain
+  testbench reads a span of 7.856 ns at the vctrl for which the trim search read 8.007 ns (CI), and
+  at the ff_hot_low and ff_hot_wcs crossings 7.80 and 7.87 ns against 7.93 and 8.00 ns. At tt and
+  ss_cold the gap is 29 and 33 ps. The two decks differ in reltol (1e-4 against 1e-3), the logic
+  buffers on q and the falling start. At reltol 1e-3 the chain testbench read 7.84 ns at ff_hot_low,
+  so most of the gap is not explained yet, and it is listed in signoff/pending.
 - **The logic was dead in the first trimmed row.** d_cosim reported 21 inputs against 0 ports,
   because $ROOT inside the included co-simulation wrapper was never substituted, and level 1024 read
   0. The trim command now writes the project's includes out in place before substituting, and a
