@@ -109,8 +109,10 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
      - A column row kept 11,845 time points, 62 % of them in the first nanosecond after a clock edge,
        and took 100 to 333 s of CPU.
      - erodes the CI time aim
-     - chgtol 3e-14 and a 0.5 ns step limit, 14 % less CPU at tt and 24 % at ss_cold. Half was not
-       reached in eight recorded attempts, because most points sit at the logic boundary.
+     - Not reached. chgtol 3e-14 saved 14 % at tt, and reltol 1e-3 was the first cut's own saving,
+       but each stopped mismatch samples on 'timestep too small' at a flip. The row now runs at
+       reltol 1e-4 with a 0.5 ns step limit and takes 250 to 319 s at tt and ss_cold (CI), about
+       twice the first cut on this machine. Ten attempts are recorded.
      - design notes, Whole column; listed in signoff/pending as row_cpu_budget
    * - D5
      - The logic read the signal conversion only with row_sync low on the edge after phase 170, so

@@ -32,44 +32,47 @@ the open items in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
-| Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 to 1 | column |
-| Analog power of the column, averaged over a row | at most 80 uW | 59.4 to 60.5 | (44.1 to 45.9) | (74.5 to 75.1) | column |
+| Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
+| Analog power of the column, averaged over a row | at most 80 uW | 59.3 to 60.5 | (44.1 to 45.9) | (74.5 to 75.1) | column |
 | Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 65.7 | 51.2 | 49.3 | autozero |
-| Code error, flip 50 ps before a CNT_CLK / CNT_CLKb edge, extracted chain | at most 1 LSB | 0.40 / 0.40 | CI_EDGE_SS | CI_EDGE_FF | edge |
+| Code error, flip 50 ps before a CNT_CLK / CNT_CLKb edge, extracted chain | at most 1 LSB | 0.40 / 0.40 | 0.40 / 0.40 | 0.40 / 0.40 | edge |
 | Chain integral error over 8 ns, extracted | at most 250 ps | 24.9 | 26.5 | 15.6 | chain |
-| Chain integral error over 8 ns, drawn chain's own configuration | at most 250 ps | CI_DC_TT | CI_DC_SS | CI_DC_FF | chain (delay_chain.toml) |
-| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | CI_SPREAD | | | spread |
-| Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | CI_NOISE | | | noise |
-| Phase margin, az1 / az2 loop | at least 60 deg | CI_PM | | | stability |
+| Chain integral error over 8 ns, drawn chain's own configuration | at most 250 ps | 24.9 | 26.5 | 15.6 | chain (delay_chain.toml) |
+| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.41 | | | spread |
+| Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
+| Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
 | Model agreement, SNDR, logic testbench, reset test, flow | | not built yet | | | |
 
 The specification states the power at tt alone, and the other corners are given in parentheses.
 The crossings that once stopped a row or missed it are kept as rows at one corner each: the column
-at ss models with 2.97 and 1.08 V and 85 C (levels 48 and 1840, CI_SLOWHOT LSB), the column at ff
-models with 3.63 and 1.32 V and -40 C (levels 48, 1024 and 1840, CI_FASTCOLD LSB), and the edge
-testbench at the slow-hot crossing (CI_EDGE_SH LSB). The drawn chain's configuration passes DRC and
+at ss models with 2.97 and 1.08 V and 85 C (levels 48 and 1840, 0 and 1 LSB), the column at ff
+models with 3.63 and 1.32 V and -40 C (levels 48, 1024 and 1840, 0 LSB), and the edge
+testbench at the slow-hot crossing (0.60 LSB). The drawn chain's configuration passes DRC and
 LVS, and its layout fault (tap labels in the schematic's port order) is caught by LVS.
 
 Every row that holds the chain runs at the vctrl that the trim search finds at its corner: 0.626 V
 at tt, 0.710 V at ss_cold and 0.592 V at ff_hot, for a span of 7.99, 7.94 and 8.01 ns in the trim
 deck. The column testbench prints each conversion's trip delay beside its code. The two conversions
-agree within 54 ps at every level and corner, and the reset code is 105 to 106 (tt), 119 to 120
+agree within 58 ps at every level and corner, and the reset code is 105 to 106 (tt), 119 to 120
 (ss_cold) and 100 to 101 (ff_hot) LSB against the plan's limit of 176. The edge testbench places
 its flips 50.3 to 52.3 ps ahead of the edges, and its reference flip sits mid-code, so its own
-rounding adds about 0.4 LSB. delta reads 109 to 120 ps at tt and 153 to 162 ps at ss_cold.
+rounding adds about 0.4 LSB. delta reads 81 to 87 ps at ff_hot, 109 to 120 ps at tt and 153 to 165 ps at ss_cold and
+the slow-hot crossing.
 
 Outside CI, each on the revision its record names:
 
 | Run | Result | Record |
 |---|---|---|
-| `make crossings`, five crossings of process, supplies, temperature and passives | every row met, column code errors 0 to 1 LSB | doc/crossings.md |
+| `make crossings`, five crossings of process, supplies, temperature and passives | every row met, column code errors 0 to 1 LSB (column rows at reltol 1e-3 with chgtol, since replaced) | doc/crossings.md |
 | `make mismatch`, 100 samples of the spread testbench at tt | 0.502 LSB sigma | doc/records/mismatch_spread.md |
 | `make chain-mismatch`, 100 samples of the chain at tt, at the nominal chain's vctrl | integral error 51 ps mean, 127 ps worst; span sigma 56 ps | doc/records/chain_mismatch.md |
 | `make edge-sweep`, the flip across each edge in 50 ps steps (schematic chain) | every code within 0.60 LSB; arm window 148 to 316 ps, delta 52 to 129 ps | doc/records/edge_sweep.md |
 | `make edge-mismatch`, 24 samples at tt (schematic chain) | 23 samples within 0.60 LSB, sample 19 stopped on 'timestep too small' | doc/records/edge_mismatch.md |
 
-One column row takes CI_ROWCPU s of CPU and its trim search about 20 s more, and an edge row with its
-trim and placement runs takes CI_EDGECPU s. The whole CI run took CI_WALL minutes on 8 cores.
+One column row takes 250 to 273 s of CPU at tt and 300 to 319 s at ss_cold (about 30,000 time
+points at reltol 1e-4) and its trim search 20 to 35 s more, and an edge row with its
+trim and placement runs takes 220 to 311 s. The whole CI run took 31 minutes on 8 cores, against
+the 30 minutes that CI aims at.
 
 ## Using it
 

@@ -141,16 +141,18 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   | chgtol 3e-14 and abstol 1e-11 | | | stopped at 851 ns |
   | chgtol 3e-14 and vntol 1e-5 | 10,248 | 107 s | no gain |
   | chgtol 3e-14 and 0.5 ns maximum step | 12,692 | 114 to 124 s | ran at every corner, but stopped 2 of 24 mismatch samples in CI |
-  | 0.5 ns maximum step (kept) | 16,900 | 142 to 147 s | runs the two samples that stopped |
+  | 0.5 ns maximum step | 16,900 | 142 to 147 s | ran those two samples, then stopped two others (5 and 20) in CI |
+  | reltol 1e-4 and 0.5 ns maximum step (kept) | | 257 to 275 s | runs all four samples that stopped |
 
   With chgtol the five rows at tt took 114 to 124 s against 128 to 150 s (14 %), with the same codes
   and flips within 10 ps. The trip delays moved 22 to 32 ps, because the first cut's 1 ns step
   itself carried about 25 ps of step error (a 0.25 ns step agrees with the 0.5 ns one within 6 ps).
   CI's spread run then stopped two samples on 'timestep too small' (sample 23 at 0.78 ns, sample 16
-  at the signal flip), and both ran with chgtol at its default. The kept setting is gear at reltol
-  1e-3 with a 0.5 ns maximum step, which costs about as much as the first cut (runs at tt under load,
-  not comparable to the figures above). No CPU was saved. The rest of the cost lies at the logic
-  boundary, so the row stays over the plan's budget and is listed in signoff/pending.
+  at the signal flip), and both ran with chgtol at its default. The next CI run stopped samples 5 and
+  20 at the signal flip (2427 ns) at reltol 1e-3, and all four ran at reltol 1e-4. The kept setting
+  is gear at reltol 1e-4 with a 0.5 ns maximum step, which costs about 1.8 times the first cut's
+  reltol 1e-3 (hand runs of those samples on a loaded machine). The row's CPU went up, not down, so
+  it stays over the plan's budget and is listed in signoff/pending.
 - **Rows stopped on 'timestep too small' at the comparator output edges** (ff models, 3.63 and
   1.32 V, -40 C, levels 48, 1024 and 1840, and at tt with some chgtol settings). The last accepted
   step, 0.4 to 1 ns long, reached across the whole output edge, the down-shifter and the chain start,
@@ -179,7 +181,9 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   gave a 6.3 ns span. The column, spread, chain and edge testbenches now trim vctrl at the corner,
   which finds 0.581 V there (schematic chain, span 7.96 ns).
 - **The trim search costs more than a tenth of a row.** Five steps of about 4 s each (20.4 s at tt,
-  19.6 s at ss_cold) against rows of 114 to 152 s. Half of each step is the 20 ns power-up, which
+  19.6 s at ss_cold) against rows of 114 to 152 s at reltol 1e-3 with chgtol. The rows now run at
+  reltol 1e-4 and take about twice as long, but the edge testbench's trim and placement runs still
+  take 15 to 20 % of its row. Half of each step is the 20 ns power-up, which
   the chain needs to clear stage by stage, and the operating point that could replace it takes
   about 4 s of gmin stepping at ss_cold. The search stays at five steps, because four leave the
   span up to 1 % off, and the excess is listed in signoff/pending.

@@ -11,4 +11,4 @@ finds on the nominal chain (0.6219 V), as the shared DLL will set it.
 | clearing after start falls (ns) | 10.89 | 0.41 | 12.16 |
 
 At that revision vctrl came through 10 kOhm with 50 fF. The worst sample stays within half the
-specification's 250 ps. The model takes its chain error from these figures.
+specification's 250 ps.
