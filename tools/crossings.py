@@ -1,8 +1,9 @@
 import csv
 import pathlib
-import subprocess
 import sys
 import tomllib
+
+from mismatch_record import revision
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/column_adc.limits.toml"
@@ -83,8 +84,6 @@ def main(argv):
         sys.exit("usage: crossings.py OUTPUT RUN_FOLDER...")
     records = [record for folder in argv[2:] for record in values(folder)]
     corners = [corner["name"] for corner in tomllib.loads(CROSSINGS.read_text())["corner"]]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
     text = "\n\n".join([
         "# Corner crossings",
         "The column's blocks at the crossings that the specification's ranges allow, beyond the three "
@@ -94,7 +93,7 @@ def main(argv):
             f"| {corner['temp']} C | {corner['res']} |"
             for corner in tomllib.loads(CROSSINGS.read_text())["corner"]),
         table(records, limits(), corners),
-        f"Made by `make crossings` at commit {commit}, from `signoff sim studies/crossings.toml` "
+        f"Made by `make crossings` on revision {revision()}, from `signoff sim studies/crossings.toml` "
         f"on {netlists(argv[2:])}. The column testbench runs levels 48 and 1840 only.",
     ])
     pathlib.Path(argv[1]).write_text(text + "\n")
