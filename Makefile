@@ -3,7 +3,7 @@ CONFIG := signoff/column_adc.toml
 CORNER ?= tt
 BENCH ?= column
 
-.PHONY: all column sim rtl tables layout layout-png pytest signoff test crossings mismatch chain-mismatch edge-sweep edge-mismatch clean
+.PHONY: all column sim rtl tables layout layout-png pytest signoff test crossings mismatch chain-mismatch edge-sweep edge-mismatch flow datasheet-plots clean
 
 all: column
 
@@ -64,6 +64,15 @@ edge-mismatch: rtl layout
 	signoff sim $(CONFIG) edge --corner tt --samples 24 -j 2 --out $(EDGE_RUNS)/mismatch; status=$$?; \
 	$(PYTHON) benches/edge_record.py mismatch $(EDGE_RUNS)/mismatch > $(EDGE_RUNS)/edge_mismatch.md && \
 	mkdir -p doc/records && cp $(EDGE_RUNS)/edge_mismatch.md doc/records/edge_mismatch.md && exit $$status
+
+# The logic through the stock OpenROAD flow, with its port delays from tap_latches runs at ss_cold and ff_hot
+flow: layout
+	signoff sim $(CONFIG) flow --corner tt
+
+# Datasheet curves from the model and staircase testbenches of the last whole signoff run (make signoff)
+SPEC_RUNS ?= build/signoff/column_adc/spec
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py $(SPEC_RUNS) doc
 
 tables:
 	$(PYTHON) tools/gmid_tables.py --jobs 2

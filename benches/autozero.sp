@@ -46,29 +46,14 @@ CLOAD out 0 5f  $ estimate, down-shifter input
 
 .control
 save v(inn) v(inp) v(ramp) v(out)
+set wr_singlescale
+set wr_vecnames
 
 * ROW FROM THE FLIPPED STATE
 let tstop = t0 + 660e-9
 tran 0.2n $&tstop 0 0.5n
-let t_row = t0 - 1e-9
-let t_open = t0 + 599.9e-9
-let t_dipa = t0 + 607e-9
-let t_dipb = t0 + 620e-9
-let t_check = t0 + 640e-9
-meas tran out_row find v(out) at=$&t_row
-meas tran inn_row find v(inn) at=$&t_open
-meas tran inp_row find v(inp) at=$&t_open
-meas tran inn_a find v(inn) at=$&t_dipa
-meas tran inn_b find v(inn) at=$&t_dipb
-meas tran ramp_a find v(ramp) at=$&t_dipa
-meas tran ramp_b find v(ramp) at=$&t_dipb
-meas tran out_640 find v(out) at=$&t_check
-let gain = (inn_b - inn_a)/(ramp_b - ramp_a)
-let dv_row = inn_row - inp_row
-let flipped_at_start = out_row gt vdd/2
-let out_low_640 = out_640 lt vdd/2
-print flipped_at_start
-print out_low_640
+wrdata autozero_row.txt v(inn) v(inp) v(ramp) v(out)
+print vdd t0 > autozero_settings.txt
 
 * SETTLED REFERENCE
 * The same loop after a 6 us auto-zero, read just before az1 opens.
@@ -76,51 +61,19 @@ alterparam taz1=6000n
 reset
 let tstop = t0 + 6010e-9
 tran 1n $&tstop 0 2n
-let t_open = t0 + 5999.9e-9
-meas tran inn_settled find v(inn) at=$&t_open
-meas tran inp_settled find v(inp) at=$&t_open
-
-if (tran1.gain > 0.3) & (tran1.gain < 0.6)
-  let residue = abs(tran1.dv_row - (inn_settled - inp_settled))/tran1.gain*1e6
-  echo "ramp_to_inn_gain = $&tran1.gain"
-  echo "settle_error_uv = $&residue"
-end
+wrdata autozero_settled.txt v(inn) v(inp)
 
 * HYSTERESIS
 * The ramp sweeps from 2 mV below to 20 mV above its auto-zero level and back, once in 40 us and once
-* in 20 us. The difference of the ramp levels at the rising and the falling edge of out is the hysteresis
-* at the ADC input plus a delay term proportional to the sweep rate, which the two sweeps remove.
+* in 20 us, so that benches/measure.py can remove the delay term that grows with the sweep rate.
 alterparam taz1=600n
 alterparam hys=1
-set width_40 = -1
-set width_20 = -1
 foreach sweep 40 20
   alterparam tsweep={$sweep*1u}
   reset
   let tstop = t0 + 660e-9 + 2*$sweep*1e-6
   tran 5n $&tstop 0 5n
-  let t_sweep = t0 + 660e-9
-  * A comparator that never flips in the sweep leaves these at zero, and no width is printed.
-  let t_up = 0
-  let t_down = 0
-  meas tran t_up when v(out)=$&vdd/2 rise=1 from=$&t_sweep
-  meas tran t_down when v(out)=$&vdd/2 fall=1 from=$&t_sweep
-  if (t_up > t_sweep) & (t_down > t_up)
-    meas tran ramp_up find v(ramp) at=$&t_up
-    meas tran ramp_down find v(ramp) at=$&t_down
-    let width = ramp_up - ramp_down
-    set width_$sweep = "$&width"
-  end
-end
-
-* The slow sweep's width counts twice against the fast one's, which removes the delay term.
-if ($width_40 gt 0) & ($width_20 gt 0)
-  let hysteresis_uv = (2*$width_40 - $width_20)*1e6
-  let width_slow_uv = $width_40*1e6
-  echo "hysteresis_width_40us_uv = $&width_slow_uv"
-  echo "hysteresis_uv = $&hysteresis_uv"
-else
-  echo "hysteresis_found = 0"
+  wrdata autozero_sweep_{$sweep}us.txt v(ramp) v(out)
 end
 .endc
 

@@ -85,104 +85,18 @@ save v(out) v(start) v(qa) v(qb) v(xcol.tap16) i(VDDA) i(VDDL) v(valid) v(flag) 
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16)
 run
 
-let half = vddl/2
-let halfa = vdd/2
-let tconv1 = t0 + 640e-9
-let tconv2 = t0 + 1696e-9
-let tend = t0 + 2736e-9
-
-* OUTPUT CODE
-let tread = t0 + 2744e-9
-let dout = 0
-let weight = 1
-foreach b 0 1 2 3 4 5 6 7 8 9 10
-  meas tran vbit find v(d$b) at=$&tread
-  if vbit gt half
-    let dout = dout + weight
-  end
-  let weight = 2*weight
-end
-meas tran vvalid find v(valid) at=$&tread
-meas tran vflag find v(flag) at=$&tread
-meas tran vover find v(over_range) at=$&tread
-let code_error = abs(dout - level)
-let row_valid = vvalid gt half
-let row_flag = vflag gt half
-let row_over = vover gt half
-echo "code_error_lsb = $&code_error"
-echo "code_lsb = $&dout"
-echo "valid = $&row_valid"
-echo "flag = $&row_flag"
-echo "over_range = $&row_over"
-
-* POWER OF THE ANALOG SUPPLIES
-meas tran ia avg i(VDDA) from=$&t0 to=$&tend
-meas tran il avg i(VDDL) from=$&t0 to=$&tend
-let power = -(ia*vdd + il*vddl)*1e6
-echo "analog_power_uw = $&power"
-
-* OUTPUT STAGE CURRENT
-* Every path of the comparator's output stage and buffer draws through one of these four PMOS from vdda.
-let istage = abs(@n.xcol.xcomparator.xout_pup.nsg13_hv_pmos[ids]) + abs(@n.xcol.xcomparator.xout_pref.nsg13_hv_pmos[ids])
-+ + abs(@n.xcol.xcomparator.xinv1_p.nsg13_hv_pmos[ids]) + abs(@n.xcol.xcomparator.xinv2_p.nsg13_hv_pmos[ids])
-meas tran istage_avg avg istage from=$&t0 to=$&tend
-meas tran istage_peak max istage from=$&t0 to=$&tend
-let stage_ua = istage_avg*1e6
-let stage_peak_ua = istage_peak*1e6
-echo "output_stage_current_ua = $&stage_ua"
-echo "output_stage_peak_ua = $&stage_peak_ua"
-
-* TRIP DELAYS
-* Trip points: the ramp is back at its auto-zero level 8 ns after each conversion start, plus the level on signal.
-let tfrom1 = t0 + 624e-9
-let tfrom2 = t0 + 1680e-9
-meas tran tflip_rst when v(out)=$&halfa rise=1 from=$&tfrom1
-meas tran tflip_sig when v(out)=$&halfa rise=1 from=$&tfrom2
-let delay_rst = (tflip_rst - tconv1 - 8e-9)*1e9
-let delay_sig = (tflip_sig - tconv2 - 8e-9 - level*0.5e-9)*1e9
-let flip_error = (tflip_sig - tflip_rst - 1056e-9 - level*0.5e-9)*1e12
-echo "trip_delay_rst_ns = $&delay_rst"
-echo "trip_delay_sig_ns = $&delay_sig"
-echo "flip_ps = $&flip_error"
-
-* CODES FROM THE LATCHES
-* Each conversion's code is rebuilt from its stopping edge and the frozen taps, beside the logic's own.
-let qs = v(qa) + v(qb)
-meas tran tstop_rst when qs=$&half rise=1 from=$&tconv1
-meas tran tstop_sig when qs=$&half rise=1 from=$&tconv2
-let edge_rst = 8e-9*floor((tstop_rst - tconv1 - 50e-12)/8e-9)
-let edge_sig = 8e-9*floor((tstop_sig - tconv2 - 50e-12)/8e-9)
-let tq_rst = t0 + 1678e-9
-let tq_sig = t0 + 2734e-9
-let n_rst = 0
-let n_sig = 0
-foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  meas tran qbit_rst find v(q$i) at=$&tq_rst
-  meas tran qbit_sig find v(q$i) at=$&tq_sig
-  if qbit_rst gt half
-    let n_rst = n_rst + 1
-  end
-  if qbit_sig gt half
-    let n_sig = n_sig + 1
-  end
-end
-let d_rst = edge_rst/0.5e-9 - n_rst
-let d_sig = edge_sig/0.5e-9 - n_sig
-let stop_edge_rst = edge_rst*1e9
-let stop_edge_sig = edge_sig*1e9
-echo "d_rst = $&d_rst"
-echo "d_sig = $&d_sig"
-echo "stop_edge_rst_ns = $&stop_edge_rst"
-echo "stop_edge_sig_ns = $&stop_edge_sig"
-
-* CLEARING BEFORE THE SIGNAL CONVERSION
-let tclear = t0 + 1690e-9
-meas tran vstart_clear find v(start) at=$&tclear
-meas tran vtap16_clear find v(xcol.tap16) at=$&tclear
-let start_low = vstart_clear lt half
-let tap16_low = vtap16_clear lt half
-echo "start_low_1690 = $&start_low"
-echo "tap16_low_1690 = $&tap16_low"
+* VECTORS FOR THE ROW'S MEASUREMENTS
+* benches/measure.py rebuilds the codes and takes the trip delays, power, output stage current and
+* clearing checks from these.
+set wr_singlescale
+set wr_vecnames
+wrdata column_row.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10)
++ v(valid) v(flag) v(over_range) i(VDDA) i(VDDL)
++ @n.xcol.xcomparator.xout_pup.nsg13_hv_pmos[ids] @n.xcol.xcomparator.xout_pref.nsg13_hv_pmos[ids]
++ @n.xcol.xcomparator.xinv1_p.nsg13_hv_pmos[ids] @n.xcol.xcomparator.xinv2_p.nsg13_hv_pmos[ids]
++ v(out) v(qa) v(qb) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16)
++ v(start) v(xcol.tap16)
+print t0 level vdd vddl > column_settings.txt
 
 * CPU OF THIS ROW
 rusage time tranpoints

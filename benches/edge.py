@@ -128,7 +128,7 @@ def reading(conversion, target):
     found = {"code": codeword, "lead": conversion[TARGET_FIELDS[target]] - conversion["t_start"],
              "t_start": conversion["t_start"], "start": conversion["t_start"] - start_edge,
              "clock_offset": conversion[TARGET_FIELDS[target]] - (base + TARGETS[target]),
-             "caught": False, "delta": None, "stop_path": None, "stop_edge": None}
+             "caught": False, "delta": None, "stop_path": None, "stop_edge": None, "stop_delay": None}
     if codeword is None:
         return found
     edge = stopping_edge(start_edge, codeword, int(conversion["ones"]))
@@ -139,6 +139,8 @@ def reading(conversion, target):
         stop_path = conversion["t_stopb"] - conversion[STOP_EDGES[offset]]
         found["stop_path"] = stop_path
         found["delta"] = stop_path - (conversion["t_rstop"] - conversion["t_start"])
+        flip_flop = conversion["t_qb"] if found["stop_edge"] == "clkb" else conversion["t_qa"]
+        found["stop_delay"] = flip_flop - conversion[STOP_EDGES[offset]]
     return found
 
 

@@ -38,25 +38,16 @@ LDC2N xc.o2n xc.i2p 1e12
 * The decision is taken at the OPA2 output, so the noise is read there and referred to the ramp
 * input by the low-frequency gain from the ramp to that node.
 ac dec 20 10 1G
-let gain = mag(v(xc.o2p)-v(xc.o2n))
-meas ac gain_lf find gain at=1k
-let gain_half = gain_lf/sqrt(2)
-meas ac f3db when gain=gain_half fall=1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_gain.txt v(xc.o2p) v(xc.o2n)
 
 * OUTPUT NOISE OVER THE WHOLE BAND
 * The comparator's own poles set the band (OPA1 dominant). Nothing is added by the bench. The integral
 * starts at 10 Hz and keeps the flicker noise that correlated double sampling would partly remove.
 noise v(xc.o2p,xc.o2n) VRAMP dec 20 10 10G
 setplot noise2
-let vout = onoise_total
-if (ac1.gain_lf > 1) & (vout > 0)
-  let input_noise_uv = sqrt(vout^2)/ac1.gain_lf*1e6
-  let gain_print = ac1.gain_lf
-  let f3db_mhz = ac1.f3db/1e6
-  echo "ramp_to_opa2_gain = $&gain_print"
-  echo "comparator_bandwidth_mhz = $&f3db_mhz"
-  echo "input_noise_uv = $&input_noise_uv"
-end
+print onoise_total > noise_total.txt
 .endc
 
 .end

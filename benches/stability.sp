@@ -55,26 +55,17 @@ IJ2N 0 m2n dc 0 ac {-0.5*loop2*imode}
 
 .control
 save v(inn_s) v(inp_s) v(m1p) v(m1n) v(xc.o2p) v(xc.o2n) v(m2p) v(m2n) i(vj1p) i(vj1n) i(vf1p) i(vf1n) i(vj2p) i(vj2n) i(vf2p) i(vf2n)
-set units=degrees
+set wr_singlescale
+set wr_vecnames
 
 * AZ1 LOOP
 ac dec 40 1k 10G
-let tv1 = -(v(inn_s)-v(inp_s))/(v(m1p)-v(m1n))
+wrdata stability_az1_voltage.txt v(inn_s) v(inp_s) v(m1p) v(m1n)
 alterparam vmode=0
 alterparam imode=1
 reset
 ac dec 40 1k 10G
-let ti1 = -(i(vj1p)-i(vj1n))/(i(vf1p)-i(vf1n))
-let tl1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
-let mag1 = mag(tl1)
-let phase1 = cph(tl1)
-meas ac ugf1 when mag1=1 fall=1
-meas ac ph1 find phase1 when mag1=1 fall=1
-meas ac dc1 find mag1 at=1k
-let pm1 = 180 + ph1
-echo "phase_margin_deg = $&pm1"
-let ugf1_mhz = ugf1/1e6
-echo "ugf_az1_mhz = $&ugf1_mhz"
+wrdata stability_az1_current.txt i(vj1p) i(vj1n) i(vf1p) i(vf1n)
 
 * AZ2 LOOP
 alterparam loop1=0
@@ -83,21 +74,12 @@ alterparam vmode=1
 alterparam imode=0
 reset
 ac dec 40 1k 10G
-let tv2 = -(v(xc.o2p)-v(xc.o2n))/(v(m2p)-v(m2n))
+wrdata stability_az2_voltage.txt v(xc.o2p) v(xc.o2n) v(m2p) v(m2n)
 alterparam vmode=0
 alterparam imode=1
 reset
 ac dec 40 1k 10G
-let ti2 = -(i(vj2p)-i(vj2n))/(i(vf2p)-i(vf2n))
-let tl2 = (ac3.tv2*ti2 - 1)/(ac3.tv2 + ti2 + 2)
-let mag2 = mag(tl2)
-let phase2 = cph(tl2)
-meas ac ugf2 when mag2=1 fall=1
-meas ac ph2 find phase2 when mag2=1 fall=1
-let pm2 = 180 + ph2
-echo "phase_margin_deg = $&pm2"
-let ugf2_mhz = ugf2/1e6
-echo "ugf_az2_mhz = $&ugf2_mhz"
+wrdata stability_az2_current.txt i(vj2p) i(vj2n) i(vf2p) i(vf2n)
 .endc
 
 .end

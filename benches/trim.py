@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+import measure
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -183,6 +185,15 @@ def trim(folder, header, netlist):
 
 # ROW WITH THE TRIMMED CHAIN
 
+MEASUREMENTS = {"column.sp": measure.column_run}  # decks that leave their arithmetic to measure.py
+
+
+def measured(deck, folder):
+    """The figures that measure.py computes from the vectors that the deck wrote in folder."""
+    run = MEASUREMENTS.get(pathlib.Path(deck).name)
+    return measure.lines(run(folder)) if run else []
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: trim.py DECK")
@@ -198,7 +209,8 @@ def main(argv):
         deck = assemble(pathlib.Path(argv[1]).read_text().split("\n", 1)[0], header, netlist,
                         deck_body(ROOT / argv[1]), params)
         log = simulate(folder, "run", deck)
-    except SimulationError as failure:
+        row = measured(argv[1], folder)
+    except (SimulationError, measure.MeasurementError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
@@ -207,6 +219,7 @@ def main(argv):
     for line in log.splitlines():
         if FIGURE.match(line):
             print(line.strip())
+    print("\n".join(row))
     return 0
 
 

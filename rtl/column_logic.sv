@@ -123,6 +123,8 @@ module column_logic (
       phase <= edge_phase;
       if (row_sync)
         running <= 1'b1;
+      else if (wrap)
+        running <= 1'b0;
       arm <= arm_next;
       tdc_rst <= !arm_next;
 

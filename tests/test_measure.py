@@ -1,0 +1,385 @@
+import math
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "measure"
+
+
+def case(tmp_path, name):
+    """A writable copy of one synthetic run (tests/cases/measure/write_cases.py made them)."""
+    folder = tmp_path / name
+    shutil.copytree(CASES / name, folder)
+    return folder
+
+
+def figures(pairs):
+    found = {}
+    for name, value in pairs:
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def replace_column(path, name, values):
+    lines = path.read_text().splitlines()
+    index = [word.lower() for word in lines[0].split()].index(name)
+    rows = [line.split() for line in lines[1:]]
+    for row, value in zip(rows, values):
+        row[index] = f"{value:.10e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
+def scale_columns(path, names, factor):
+    """Every column under one of names (both parts of a complex vector) times factor."""
+    lines = path.read_text().splitlines()
+    chosen = [number for number, word in enumerate(lines[0].split()) if word.lower() in names]
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        for number in chosen:
+            row[number] = f"{float(row[number]) * factor:.10e}"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
+def column_of(path, name):
+    return measure.read_table(path)[name]
+
+
+# FILES
+
+def test_table_reads_names_scale_and_complex_pairs(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency  v(b)  v(b)  i(V1)\n 1e3  0.5 -0.25  2e-6\n 1e4  0.25 -0.5  3e-6\n 1e5  0.1 -0.1  4e-6\n")
+    table = measure.read_table(path)
+    assert list(table["frequency"]) == [1e3, 1e4, 1e5]
+    assert table["v(b)"][0] == 0.5 - 0.25j
+    assert table["I(v1)"][2] == 4e-6
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0 1\n 1e-9 2\n 2e-9\n",
+    " time v(a)\n 0 1\n 1e-9 two\n 2e-9 3\n",
+    " time v(a)\n 0 1\n 1e-9 nan\n 2e-9 3\n",
+    " time v(a)\n 0 1\n 2e-9 2\n 1e-9 3\n",
+    " time v(a) v(b) v(a)\n 0 1 2 3\n 1e-9 1 2 3\n 2e-9 1 2 3\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path)
+
+
+def test_missing_table_and_vector_fail(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt")
+    path = tmp_path / "row.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path)["v(b)"]
+
+
+def test_values_read_print_lines_and_refuse_others(tmp_path):
+    path = tmp_path / "settings.txt"
+    path.write_text("t0 = 1.600000e-07\nlevel = 1.024000e+03\n")
+    assert measure.read_values(path) == {"t0": 1.6e-7, "level": 1024.0}
+    for text in ("t0 = 1.6e-07\nlevel = \n", "t0 = nan\n", "t0 = 1.6e-07\ngarbage\n"):
+        path.write_text(text)
+        with pytest.raises(measure.MeasurementError):
+            measure.read_values(path)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_values(tmp_path / "absent.txt")
+
+
+# WAVEFORMS
+
+TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+WAVE = np.array([0.0, 2.0, 0.0, 4.0, 1.0, 3.0, 0.0])
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    assert measure.value_at(TIME, WAVE, 2.25) == pytest.approx(1.0)
+    assert measure.value_at(TIME, WAVE, 0.0) == 0.0
+    assert measure.value_at(TIME, WAVE, 6.0) == 0.0
+    with pytest.raises(measure.MeasurementError):
+        measure.value_at(TIME, WAVE, 6.5)
+
+
+def test_crossing_takes_the_first_edge_of_its_kind_after_start():
+    assert measure.crossing(TIME, WAVE, 1.0, 0.0, "rise") == pytest.approx(0.5)
+    assert measure.crossing(TIME, WAVE, 1.0, 0.0, "fall") == pytest.approx(1.5)
+    assert measure.crossing(TIME, WAVE, 1.0, 1.0, "rise") == pytest.approx(2.25)
+    assert measure.crossing(TIME, WAVE, 2.0, 2.5, "fall") == pytest.approx(3 + 2 / 3)
+    assert measure.crossing(TIME, WAVE, 2.0, 4.5, "rise") is None
+    assert measure.crossing(TIME, WAVE, 5.0, 0.0, "rise") is None
+
+
+def test_need_crossing_fails_where_none_is():
+    with pytest.raises(measure.MeasurementError):
+        measure.need_crossing(TIME, WAVE, 5.0, 0.0, "rise", "the wave")
+
+
+def test_average_and_maximum_keep_to_their_window():
+    assert measure.average(TIME, WAVE, 2.0, 4.0) == pytest.approx((2 + 2.5) / 2)
+    assert measure.average(TIME, WAVE, 0.0, 6.0) == pytest.approx(10 / 6)
+    assert measure.maximum(TIME, WAVE, 3.5, 6.0) == 3.0
+    assert measure.maximum(TIME, WAVE[::-1], 0.0, 2.5) == 3.0
+    assert measure.maximum(TIME, WAVE, 0.0, 6.0) == 4.0
+    with pytest.raises(measure.MeasurementError):
+        measure.average(TIME, WAVE, 2.2, 2.8)
+
+
+# COLUMN ROW
+# level 1024 read as 1021, 15 uA from vdda at 3.3 V and 5 uA from vddl at 1.2 V, output stage 1.5 uA
+# with a 2 ns triangle of 2 uA, flips 0.3 and 0.45 ns after their trip points, stops on edges 24 and
+# 536 ns with 5 and 9 taps set.
+
+COLUMN = {
+    "code_error_lsb": 3, "code_lsb": 1021, "valid": 1, "flag": 0, "over_range": 0,
+    "analog_power_uw": 55.5, "power_vdda_uw": 49.5, "power_vddl_uw": 6.0, "output_stage_current_ua": 1.5 + 2 * 2e-9 / 2 / 2736e-9, "output_stage_peak_ua": 3.5,
+    "trip_delay_rst_ns": 0.3, "trip_delay_sig_ns": 0.45, "flip_ps": 150.0,
+    "d_rst": 43, "d_sig": 1063, "stop_edge_rst_ns": 24.0, "stop_edge_sig_ns": 536.0,
+    "start_low_1690": 1, "tap16_low_1690": 0,
+}
+
+
+def test_column_known_row():
+    pairs = measure.column_run(CASES / "column")
+    assert [name for name, _ in pairs] == list(COLUMN)
+    for name, value in pairs:
+        assert value == pytest.approx(COLUMN[name], rel=1e-6, abs=1e-6), name
+
+
+def test_column_code_follows_each_bit(tmp_path):
+    folder = case(tmp_path, "column")
+    path = folder / "column_row.txt"
+    # Bit 1 of 1021 is 0: raising it makes 1023, so a bit read in the wrong place shows.
+    replace_column(path, "v(d1)", np.full(len(column_of(path, "time")), 1.2))
+    found = figures(measure.column_run(folder))
+    assert found["code_lsb"] == [1023]
+    assert found["code_error_lsb"] == [1]
+
+
+def test_column_code_error_is_unsigned(tmp_path):
+    folder = case(tmp_path, "column")
+    (folder / "column_settings.txt").write_text("t0 = 1.6e-07\nlevel = 1.018000e+03\nvdd = 3.3\nvddl = 1.2\n")
+    found = figures(measure.column_run(folder))
+    assert found["code_error_lsb"] == [3]
+
+
+def test_column_stop_just_past_an_edge_belongs_to_it(tmp_path):
+    folder = case(tmp_path, "column")
+    path = folder / "column_row.txt"
+    time = column_of(path, "time")
+    start_sig = 160e-9 + 1696e-9
+    # qb moved from 544.04 ns to 544.1 ns after the signal conversion start, past the 50 ps guard
+    replace_column(path, "v(qb)", np.interp(time, [0, start_sig + 544.06e-9, start_sig + 544.14e-9], [0, 0, 1.2]))
+    found = figures(measure.column_run(folder))
+    assert found["stop_edge_sig_ns"] == [pytest.approx(544.0)]
+    assert found["d_sig"] == [pytest.approx(1088 - 9)]
+
+
+def test_column_without_a_flip_fails(tmp_path):
+    folder = case(tmp_path, "column")
+    path = folder / "column_row.txt"
+    replace_column(path, "v(out)", np.zeros(len(column_of(path, "time"))))
+    with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+@pytest.mark.parametrize("name", ["v(out)", "v(q7)", "i(vddl)", "v(xcol.tap16)"])
+def test_column_missing_vector_fails(tmp_path, name):
+    folder = case(tmp_path, "column")
+    path = folder / "column_row.txt"
+    lines = path.read_text().splitlines()
+    index = [word.lower() for word in lines[0].split()].index(name)
+    path.write_text("\n".join(" ".join(word for number, word in enumerate(line.split()) if number != index)
+                              for line in lines) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+def test_column_missing_setting_fails(tmp_path):
+    folder = case(tmp_path, "column")
+    (folder / "column_settings.txt").write_text("t0 = 1.6e-07\nvdd = 3.3\nvddl = 1.2\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+def test_column_truncated_row_fails(tmp_path):
+    folder = case(tmp_path, "column")
+    path = folder / "column_row.txt"
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+def test_trim_measures_the_column_deck_only(tmp_path):
+    assert trim.measured("benches/chain.sp", tmp_path) == []
+    assert "code_lsb = 1021" in trim.measured("benches/column.sp", CASES / "column")
+    with pytest.raises(measure.MeasurementError):
+        trim.measured("benches/column.sp", tmp_path)
+
+
+# AUTO-ZERO
+# gain 0.45, 30 uV held at the end of the row against 3 uV after 6 us, widths 150 and 220 uV
+
+def test_autozero_known_run():
+    found = figures(measure.autozero_run(CASES / "autozero"))
+    assert found["flipped_at_start"] == [1]
+    assert found["out_low_640"] == [1]
+    assert found["ramp_to_inn_gain"] == [pytest.approx(0.45, rel=1e-6)]
+    assert found["settle_error_uv"] == [pytest.approx(60.0, rel=1e-5)]
+    assert found["hysteresis_width_40us_uv"] == [pytest.approx(150.0, rel=1e-5)]
+    assert found["hysteresis_uv"] == [pytest.approx(80.0, rel=1e-4)]
+    assert "hysteresis_found" not in found
+
+
+def test_hysteresis_takes_the_sweeps_in_either_order():
+    assert measure.hysteresis({40: 150e-6, 20: 220e-6}) == pytest.approx(80e-6)
+    assert measure.hysteresis({20: 220e-6, 40: 150e-6}) == pytest.approx(80e-6)
+
+
+def test_residue_sign_of_the_settled_offset_counts(tmp_path):
+    folder = case(tmp_path, "autozero")
+    path = folder / "autozero_settled.txt"
+    # -3 uV settled in place of +3 uV: |30 + 3| / 0.45
+    replace_column(path, "v(inn)", column_of(path, "v(inn)") - 6e-6)
+    found = figures(measure.autozero_run(folder))
+    assert found["settle_error_uv"] == [pytest.approx(33 / 0.45, rel=1e-5)]
+
+
+@pytest.mark.parametrize("change", ["flat", "inverted", "high at the start"])
+def test_sweep_without_a_flip_prints_no_width(tmp_path, change):
+    folder = case(tmp_path, "autozero")
+    path = folder / "autozero_sweep_20us.txt"
+    time = column_of(path, "time")
+    out = column_of(path, "v(out)")
+    changed = {"flat": np.zeros(len(time)), "inverted": 3.3 - out,
+               "high at the start": np.where(time <= 160e-9 + 660e-9 + 1e-6, 3.3, out)}
+    replace_column(path, "v(out)", changed[change])
+    found = figures(measure.autozero_run(folder))
+    assert found["hysteresis_found"] == [0]
+    assert "hysteresis_uv" not in found and "hysteresis_width_40us_uv" not in found
+    assert found["settle_error_uv"] == [pytest.approx(60.0, rel=1e-5)]
+
+
+def test_autozero_gain_out_of_range_fails(tmp_path):
+    folder = case(tmp_path, "autozero")
+    path = folder / "autozero_row.txt"
+    replace_column(path, "v(ramp)", 1.0 + (column_of(path, "v(ramp)") - 1.0) / 3)
+    with pytest.raises(measure.MeasurementError):
+        measure.autozero_run(folder)
+
+
+@pytest.mark.parametrize("name", ["autozero_settled.txt", "autozero_sweep_40us.txt", "autozero_settings.txt"])
+def test_autozero_missing_file_fails(tmp_path, name):
+    folder = case(tmp_path, "autozero")
+    (folder / name).unlink()
+    with pytest.raises(measure.MeasurementError):
+        measure.autozero_run(folder)
+
+
+# STABILITY
+# az1: 1000 with poles at 1 kHz and 10 MHz; az2: 100 with poles at 100 kHz and 20 MHz
+
+def analytic_loop(gain, poles):
+    """Unity-gain frequency by bisection on the log axis, and the phase margin there."""
+    def magnitude(f):
+        return gain / math.prod(math.hypot(1, f / pole) for pole in poles)
+
+    low, high = 1e3, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles), low
+
+
+def test_stability_known_loops():
+    found = figures(measure.stability_run(CASES / "stability"))
+    margin1, unity1 = analytic_loop(1000, (1e3, 1e7))
+    margin2, unity2 = analytic_loop(100, (1e5, 2e7))
+    assert found["phase_margin_deg"] == [pytest.approx(margin1, abs=0.05), pytest.approx(margin2, abs=0.05)]
+    assert found["ugf_az1_mhz"] == [pytest.approx(unity1 / 1e6, rel=2e-3)]
+    assert found["ugf_az2_mhz"] == [pytest.approx(unity2 / 1e6, rel=2e-3)]
+
+
+def test_middlebrook_recovers_the_loop_from_unequal_ratios():
+    loop = np.array([50 - 20j, 0.8 - 0.9j, -0.3 - 0.1j])
+    voltage_ratio = 1.1 * loop + 0.05
+    current_ratio = (loop * voltage_ratio + 2 * loop + 1) / (voltage_ratio - loop)
+    assert measure.middlebrook(voltage_ratio, current_ratio) == pytest.approx(loop)
+    assert measure.middlebrook(current_ratio, voltage_ratio) == pytest.approx(loop)
+
+
+def test_phase_stays_continuous_past_minus_180():
+    frequency = np.logspace(3, 9, 200)
+    loop = 1e4 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e5) ** 2
+    phase = measure.continuous_phase(loop)
+    assert phase[-1] == pytest.approx(-270, abs=1)
+    assert np.all(np.diff(phase) < 0)
+
+
+def test_a_loop_below_unity_fails(tmp_path):
+    folder = case(tmp_path, "stability")
+    # Both returned signals at a ten-thousandth leave the loop gain below one at every frequency.
+    scale_columns(folder / "stability_az2_voltage.txt", ("v(xc.o2p)", "v(xc.o2n)"), 1e-4)
+    scale_columns(folder / "stability_az2_current.txt", ("i(vj2p)", "i(vj2n)"), 1e-4)
+    with pytest.raises(measure.MeasurementError):
+        measure.stability_run(folder)
+
+
+def test_stability_sweeps_must_match(tmp_path):
+    folder = case(tmp_path, "stability")
+    path = folder / "stability_az1_current.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.stability_run(folder)
+
+
+# NOISE
+# 70 V/V with a 4 MHz pole, 6.5 mV at the output
+
+def test_noise_known_run():
+    found = figures(measure.noise_run(CASES / "noise"))
+    gain = 70 / math.hypot(1, 1e3 / 4e6)
+    assert found["ramp_to_opa2_gain"] == [pytest.approx(gain, rel=1e-6)]
+    assert found["input_noise_uv"] == [pytest.approx(6.5e-3 / gain * 1e6, rel=1e-6)]
+    assert found["comparator_bandwidth_mhz"] == [pytest.approx(4.0, rel=5e-3)]
+
+
+@pytest.mark.parametrize("text", ["onoise_total = 0.000000e+00\n", "onoise_total = -1e-3\n", "", "onoise = 6.5e-3\n"])
+def test_noise_without_output_noise_fails(tmp_path, text):
+    folder = case(tmp_path, "noise")
+    (folder / "noise_total.txt").write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_run(folder)
+
+
+def test_noise_without_gain_fails(tmp_path):
+    folder = case(tmp_path, "noise")
+    scale_columns(folder / "noise_gain.txt", ("v(xc.o2p)", "v(xc.o2n)"), 0.01)
+    with pytest.raises(measure.MeasurementError):
+        measure.noise_run(folder)
+
+
+# COMMAND LINE
+
+def test_main_prints_figures_and_fails_on_a_missing_run(tmp_path, capsys):
+    assert measure.main(["measure.py", "noise", str(CASES / "noise")]) == 0
+    assert "input_noise_uv = 92.8571" in capsys.readouterr().out
+    assert measure.main(["measure.py", "noise", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_lines_keep_integers_and_six_digits():
+    assert measure.lines([("code_lsb", 1021), ("flip_ps", 150.123456)]) == ["code_lsb = 1021", "flip_ps = 150.123"]

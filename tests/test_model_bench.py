@@ -1,0 +1,79 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import model  # noqa: E402
+import staircase  # noqa: E402
+import trim  # noqa: E402
+
+
+def front_end_log(reset=(808e-9, 852.5e-9, 852.6e-9, 852.8e-9), signal=(920e-9, 964.4e-9, 964.5e-9, 964.7e-9),
+                  tap_step=0.5e-9, skip=None):
+    """A front-end log with tap k at k * tap_step after each conversion's chain input."""
+    lines = ["Circuit: front-end delays"]
+    for conversion, times in enumerate((reset, signal)):
+        lines.append("crossings {} {}".format(conversion, " ".join(f"{time:.6e}" for time in times)))
+        for tap in range(1, 17):
+            if (conversion, tap) == skip:
+                continue
+            lines.append(f"tap {conversion} {tap} {times[3] + tap * tap_step:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_front_end_delays_from_the_crossings():
+    found = model.crossing_delays(front_end_log())
+    assert found["comparator_rst_ns"] == pytest.approx(44.5)
+    assert found["trip_rst_ns"] == pytest.approx(44.6)
+    assert found["comparator_sig_ns"] == pytest.approx(44.4)
+    assert found["trip_sig_ns"] == pytest.approx(44.5)
+    assert found["taps_ns"][0] == pytest.approx(0.5)
+    assert found["taps_ns"][15] == pytest.approx(8.0)
+
+
+def test_taps_are_averaged_over_both_conversions():
+    log = front_end_log().replace(f"tap 1 16 {964.7e-9 + 8e-9:.6e}", f"tap 1 16 {964.7e-9 + 8.2e-9:.6e}")
+    assert model.crossing_delays(log)["taps_ns"][15] == pytest.approx(8.1)
+
+
+def test_start_may_cross_before_out():
+    found = model.crossing_delays(front_end_log(reset=(808e-9, 852.6e-9, 852.5e-9, 852.8e-9)))
+    assert found["trip_rst_ns"] == pytest.approx(44.5)
+    assert found["comparator_rst_ns"] == pytest.approx(44.6)
+
+
+@pytest.mark.parametrize("log", [
+    front_end_log(skip=(1, 7)),
+    front_end_log(reset=(808e-9, -1, -1, -1)),
+    front_end_log(signal=(920e-9, 964.4e-9, 964.8e-9, 964.7e-9)),
+    front_end_log().replace("crossings 1 ", "crossings 1 x"),
+    front_end_log().replace("tap 0 3 ", "tap 0 3 fast "),
+    "no crossings at all\n",
+])
+def test_garbled_front_end_logs_fail(log):
+    with pytest.raises(trim.SimulationError):
+        model.crossing_delays(log)
+
+
+def stops(arm_clk, arm_clkb):
+    return {"clk": {"arm_ns": arm_clk, "arm_bracket_ns": (0.05, 0.65), "delta_ns": 0.12, "stop_ns": 0.13},
+            "clkb": {"arm_ns": arm_clkb, "arm_bracket_ns": (0.1, 0.3), "delta_ns": 0.11, "stop_ns": 0.14}}
+
+
+def test_parameters_average_taps_and_sort_levels():
+    trips = {1840: dict(model.crossing_delays(front_end_log()), trip_rst_ns=45.0, trip_sig_ns=44.9),
+             48: dict(model.crossing_delays(front_end_log(tap_step=0.4e-9)), trip_rst_ns=44.0, trip_sig_ns=43.9)}
+    values = model.parameters(trips, stops(0.2, 0.21), 93.0)
+    assert values["taps_ns"][15] == pytest.approx((8.0 + 6.4) / 2)
+    assert values["trip_ns"] == [[48, 44.0, 43.9], [1840, 45.0, 44.9]]
+    assert values["arm_ns"] == [0.2, 0.21]
+    assert values["delta_ns"] == [0.12, 0.11]
+    assert values["stop_ns"] == [0.13, 0.14]
+
+
+def test_staircase_moves_each_clock_to_its_own_bracket_end():
+    trips = {360: model.crossing_delays(front_end_log())}
+    for ends, expected in (((0, 1), (0.05, 0.3)), ((1, 0), (0.65, 0.1))):
+        column = staircase.column_at(trips, stops(0.2, 0.2), ends)
+        assert column.chain.arm_ns == pytest.approx(expected)

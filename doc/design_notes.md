@@ -91,6 +91,47 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   ge.
 - **d_cosim reported 0 inputs and 0 outputs** when a hand-run copy of a testbench lost the link to
   the compiled logic. The logic then never armed the stop generator. signoff links the file itself.
+- **The logic ran rows of its own when row_sync stopped.** After a read with row_sync low it started
+  phase 1 on the next edge by itself, so a gap of more than about 40 clocks gave spurious arm and
+  tdc_rst pulses, and one of more than 171 clocks a phantom row read as valid and over-range. The read
+  edge now clears running unless row_sync is high on it. The logic testbench's cases idle_after_row
+  (400 clocks) and row_after_idle fail on the old RTL (one failure) and pass on the new.
+- **A conversion with no stop showed no flag in the first model.** The model cleared the taps of a
+  conversion that no edge stopped, while the latches are still open at the read and show every tap
+  that has risen by then, so the logic flags it. The model now counts the taps that rose before the
+  read edge, and the logic testbench's case signal_last_window (a flip inside the arm window of the
+  last CNT_CLKb edge) expects flag and over-range together.
+- **The flow's worst hold path is the S1 case.** At the fast Liberty corner the clock tree takes
+  0.14 to 0.16 ns, longer than qa's minimum clock-to-q of 0.095 ns at ff_hot, so a counter with no
+  delay ahead of its registers would see a stop on the edge that caused it. The input buffer on qa
+  (68 ps) and the gates behind it leave 0.165 ns of hold slack, and the flow added no hold buffer
+  (hand run of the flow testbench, extracted chain). q is timed from CNT_CLKb alone, the later of the
+  two launching clocks, so its hold at a CNT_CLK stop is not checked. The logic reads q only on the
+  read edges, long after any stop.
+- **The port-delay runs first missed the arm window at ff_hot.** The ladder of flips was placed with
+  a guessed down-shifter delay of 0.8 ns, so every lead came out long and every flip was caught. The
+  ladder is now placed from the measured delay of early flips in the same run.
+
+## Error model
+
+Figures in this section come from hand runs of the model and staircase testbenches on the extracted
+chain, with every other block a schematic, at the corner named.
+
+- **The reset conversion's delay follows the previous row's level.** The front-end runs of the model
+  testbench show the reset conversion's trip delay rising by 0.35 ns at tt (0.25 ns at ff_hot, 0.48 ns
+  at ss_cold) from level 48 to level 1840, the pixel level before the row. The signal conversion moves
+  with it within 15 ps, so CDS cancels it, but the reset code steps by one LSB somewhere along a slow
+  ramp and the noiseless transfer repeats one code there (DNL +1). The model takes both delays from
+  front-end runs at levels 48, 944 and 1840 and interpolates.
+- **The first INL and DNL search assumed a rising code.** At ff_hot the reset code's step made the
+  output fall by one code on the slow ramp, and the transition search stopped. INL and DNL now come
+  from the code density of the noiseless ramp.
+- **A model fault that the model did not see.** The stop generator's start-delay resistor drawn ten
+  times too long moved the arm window from 210 to 957 ps at tt, but SNDR fell only from 62.4 to
+  61.5 dB, since a flip inside the window still lands within two LSB of the truth. A tenth-width
+  OPA1 diode load broke the comparator, so the front-end runs never saw a flip, and a crash is no
+  catch. The planted fault is now a tenth-width OPA1 input pair, which raises the .noise figure to
+  168, 150 and 200 uV at tt, ss_cold and ff_hot.
 
 ## Whole column
 
