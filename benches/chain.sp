@@ -44,8 +44,7 @@ Xba la qa vddl 0 sg13g2_buf_1
 Xbb lb qb vddl 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
-.csparam vhalf={vddl/2}
-.csparam vtop={vddl}
+.csparam vddl={vddl}
 
 .control
 save start xchain.rstop tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
@@ -53,35 +52,11 @@ save start xchain.rstop tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 * TAP TIMES
 * The run goes on 26 ns past the falling start, the time that the row leaves for clearing.
 tran 100p 60n
-meas tran tstart when v(start)=vhalf rise=1 td=19.5n
-meas tran tin when v(xchain.rstop)=vhalf rise=1 td=19.5n
-let t = vector(16)
-let k = 1
-while k <= 16
-  let tk = -1
-  meas tran tk when v(tap$&k)=vhalf rise=1 td=19.5n
-  if tk < 0
-    echo "error: tap $&k never rose"
-    quit 1
-  end
-  let t[k - 1] = tk
-  let k = k + 1
-end
-let span = t[15] - tin
-let ideal = tin + (vector(16) + 1) * span / 16
-let inl = vecmax(abs(t - ideal))
-meas tran tfall when v(start)=vhalf fall=1 td=31n
-let tclear = -1
-meas tran tclear when v(tap16)=vhalf fall=1 td=31n
-if tclear < 0
-  echo "error: tap 16 never cleared"
-  quit 1
-end
-let inl_ps = inl * 1e12
-let span_ns = span * 1e9
-let replica_ps = (tin - tstart) * 1e12
-let clear_ns = (tclear - tfall) * 1e9
+set wr_singlescale
+set wr_vecnames
+wrdata chain_row.txt v(start) v(xchain.rstop) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)
++ v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
+print vddl > chain_settings.txt
 echo "bench: delay chain after the down-shifter, loaded by the tap latches, at the trimmed vctrl"
-print inl_ps span_ns replica_ps clear_ns
 .endc
 .end

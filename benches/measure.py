@@ -365,13 +365,58 @@ def noise_run(folder):
     return noise(read_table(folder / "noise_gain.txt"), need(read_values(path), "onoise_total", path))
 
 
+# DELAY CHAIN
+
+CHAIN_FROM = 19.5e-9  # after the supply and the mirror leg settle, before the start edge
+CLEAR_FROM = 31e-9  # after start falls
+TAPS_IN_CHAIN = 16
+
+
+def trim_span(row, vddl):
+    """Chain input (the replica's stop route) to tap 16 in s, or None when tap 16 never rose in the run."""
+    time, half = row["time"], vddl / 2
+    chain_input = need_crossing(time, row["v(xchain.rstop)"], half, CHAIN_FROM, "rise", "the chain input")
+    last = crossing(time, row["v(tap16)"], half, CHAIN_FROM, "rise")
+    return None if last is None else last - chain_input
+
+
+def trim_run(folder):
+    folder = pathlib.Path(folder)
+    path = folder / "trim_settings.txt"
+    span = trim_span(read_table(folder / "trim_chain.txt"), need(read_values(path), "vddl", path))
+    return None if span is None else span * 1e9
+
+
+def chain(row, vddl):
+    """Integral error of the tap times against the straight line from the chain input to tap 16,
+    the span, the replica's delay from start, and the clearing of tap 16 after start falls."""
+    time, half = row["time"], vddl / 2
+    start = need_crossing(time, row["v(start)"], half, CHAIN_FROM, "rise", "start")
+    chain_input = need_crossing(time, row["v(xchain.rstop)"], half, CHAIN_FROM, "rise", "the chain input")
+    taps = np.array([need_crossing(time, row[f"v(tap{tap})"], half, CHAIN_FROM, "rise", f"tap {tap}")
+                     for tap in range(1, TAPS_IN_CHAIN + 1)])
+    span = taps[-1] - chain_input
+    ideal = chain_input + np.arange(1, TAPS_IN_CHAIN + 1) * span / TAPS_IN_CHAIN
+    fall = need_crossing(time, row["v(start)"], half, CLEAR_FROM, "fall", "start")
+    cleared = need_crossing(time, row["v(tap16)"], half, CLEAR_FROM, "fall", "tap 16")
+    return [("inl_ps", float(np.max(np.abs(taps - ideal))) * 1e12), ("span_ns", span * 1e9),
+            ("replica_ps", (chain_input - start) * 1e12), ("clear_ns", (cleared - fall) * 1e9)]
+
+
+def chain_run(folder):
+    folder = pathlib.Path(folder)
+    path = folder / "chain_settings.txt"
+    return chain(read_table(folder / "chain_row.txt"), need(read_values(path), "vddl", path))
+
+
 # PRINTING
 
 def lines(figures):
     return [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}" for name, value in figures]
 
 
-RUNS = {"column": column_run, "autozero": autozero_run, "stability": stability_run, "noise": noise_run}
+RUNS = {"column": column_run, "chain": chain_run, "autozero": autozero_run, "stability": stability_run,
+        "noise": noise_run}
 
 
 def main(argv):

@@ -44,12 +44,13 @@ def _floats(text, count, what):
 
 
 def crossing_delays(log):
-    """Delays of both conversions from a front-end log, each tap time taken after the replica's
-    stop route (the chain input) and averaged over the two conversions. Times in ns."""
+    """Delays of both conversions from a front-end log, which gives the comparator output, the chain
+    start and the chain input (the replica's stop route) after each ramp crossing, and each tap after
+    the chain input, in s. Tap times are averaged over the two conversions. Times in ns."""
     crossings = {}
     for line in CROSSINGS.findall(log):
-        conversion, cross, out, start, chain_input = _floats(line, 5, "crossing")
-        crossings[int(conversion)] = (cross, out, start, chain_input)
+        conversion, out, start, chain_input = _floats(line, 4, "crossing")
+        crossings[int(conversion)] = (out, start, chain_input)
     taps = {}
     for line in TAP_LINE.findall(log):
         conversion, tap, time = _floats(line, 3, "tap")
@@ -58,19 +59,19 @@ def crossing_delays(log):
         raise trim.SimulationError("the front-end run did not print both conversions' crossings and taps")
     found = {}
     for conversion, name in ((0, "rst"), (1, "sig")):
-        cross, out, start, chain_input = crossings[conversion]
-        if min(out, start, chain_input) < 0:
+        out, start, chain_input = crossings[conversion]
+        if min(out, start, chain_input) <= 0:
             raise trim.SimulationError(f"the {name} conversion of the front-end run never reached the chain")
         # start can cross before out on a slow comparator edge, since the down-shifter's input
         # inverter switches below mid-supply.
-        if not (cross < out and cross < start < chain_input):
+        if not start < chain_input:
             raise trim.SimulationError(f"front-end crossings of the {name} conversion out of order")
-        found[f"comparator_{name}_ns"] = (out - cross) * 1e9
-        found[f"trip_{name}_ns"] = (start - cross) * 1e9
+        found[f"comparator_{name}_ns"] = out * 1e9
+        found[f"trip_{name}_ns"] = start * 1e9
         for tap in range(1, column_model.TAPS + 1):
-            if taps[(conversion, tap)] < 0:
+            if taps[(conversion, tap)] <= 0:
                 raise trim.SimulationError(f"tap {tap} never rose in the {name} conversion")
-    found["taps_ns"] = [sum(taps[(conversion, tap)] - crossings[conversion][3] for conversion in (0, 1)) / 2 * 1e9
+    found["taps_ns"] = [sum(taps[(conversion, tap)] for conversion in (0, 1)) / 2 * 1e9
                         for tap in range(1, column_model.TAPS + 1)]
     return found
 

@@ -178,14 +178,19 @@ def trim(folder, header, netlist):
     def span_at(v):
         count[0] += 1
         deck = assemble(title, nominal(header), netlist, body, {"vtrim": f"{v:.6f}"})
-        return figure(figures(simulate(folder, f"trim{count[0]}", deck)), "span_ns")
+        (folder / "trim_chain.txt").unlink(missing_ok=True)
+        simulate(folder, f"trim{count[0]}", deck)
+        try:
+            return measure.trim_run(folder)
+        except measure.MeasurementError as failure:
+            raise SimulationError(str(failure)) from None
 
     return search(span_at)
 
 
 # ROW WITH THE TRIMMED CHAIN
 
-MEASUREMENTS = {"column.sp": measure.column_run}  # decks that leave their arithmetic to measure.py
+MEASUREMENTS = {"column.sp": measure.column_run, "chain.sp": measure.chain_run}  # decks that leave their arithmetic to measure.py
 
 
 def measured(deck, folder):

@@ -23,19 +23,14 @@ Xlatch tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 t
 
 * reltol 1e-3 with a 100 ps step keeps the span within 10 ps of reltol 1e-4, and monotonic in vctrl.
 .options method=gear reltol=1e-3
-.csparam vhalf={vddl/2}
+.csparam vddl={vddl}
 
 .control
 save start xchain.rstop tap16
 tran 100p 50n uic
-meas tran tin when v(xchain.rstop)=vhalf rise=1 td=19.5n
-let tend = -1
-meas tran tend when v(tap16)=vhalf rise=1 td=19.5n
-if tend lt 0
-  echo "span_ns = none"
-else
-  let span = (tend - tin)*1e9
-  echo "span_ns = $&span"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata trim_chain.txt v(xchain.rstop) v(tap16)
+print vddl > trim_settings.txt
 .endc
 .end

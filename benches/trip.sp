@@ -87,12 +87,29 @@ while conversion < 2
   meas tran tout when v(out)=$&halfa rise=1 from=$&tfrom
   meas tran tstart when v(start)=$&halfl rise=1 from=$&tfrom
   meas tran trstop when v(xcol.xchain.rstop)=$&halfl rise=1 from=$&tfrom
-  echo "crossings $&conversion $&tcross $&tout $&tstart $&trstop"
+  * Times are printed from the crossing and from the chain input, because echo keeps six digits.
+  let out_after = -1
+  let start_after = -1
+  let input_after = -1
+  if tout > 0
+    let out_after = tout - tcross
+  end
+  if tstart > 0
+    let start_after = tstart - tcross
+  end
+  if trstop > 0
+    let input_after = trstop - tcross
+  end
+  echo "crossings $&conversion $&out_after $&start_after $&input_after"
   let k = 1
   while k <= 16
     let ttap = -1
     meas tran ttap when v(xcol.tap$&k)=$&halfl rise=1 from=$&tfrom
-    echo "tap $&conversion $&k $&ttap"
+    let tap_after = -1
+    if (ttap > 0) & (trstop > 0)
+      let tap_after = ttap - trstop
+    end
+    echo "tap $&conversion $&k $&tap_after"
     let k = k + 1
   end
   let conversion = conversion + 1

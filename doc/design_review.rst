@@ -5,7 +5,7 @@ The plan of the column was reviewed before any circuit was drawn, by reading and
 Each finding below came with a failing case, and the plan was changed before design work started.
 No limit of the specification was eased. A second reading of the plan later added the cases S1 and S2.
 The review of the first landing added D1 to D5, and a review of the plan's additions added P1 to P5
-(P3 is D5, and P4 comes with the error model).
+(P3 is D5).
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,10 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
      - breaks the built column
      - The flow must constrain qa, qb and q as inputs launched by their own clocks, with minimum and
        maximum delays from tap_latches simulations at the slow and fast corners.
-     - not built yet, listed in signoff/pending until the logic flow exists
+     - flow testbench (benches/flow.py): qa, qb and q enter the stock flow with delays from tap_latches
+       runs at ss_cold and ff_hot. The fast corner's clock tree (0.14 to 0.16 ns) exceeds qa's minimum
+       clock-to-q (0.095 ns), and the input buffer and gates ahead of the registers leave
+       HOLD_SLACK ns of hold slack (CI)
    * - S2
      - With a 16 LSB hold after the dip, OPA1 leaves its clip before one conversion and not the other,
        so the dark row flips 0.8 ns early against reset.
@@ -119,8 +122,9 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
        rows of 170 clocks never updated dout.
      - breaks the 2.72 us row
      - The signal conversion is read on that edge whatever row_sync does.
-     - edge testbench, two rows 2720 ns apart with valid high on the second; a three-row Icarus run
-       of 170 and 171 clocks
+     - edge testbench, two rows 2720 ns apart with valid high on the second; the logic testbench's
+       32 tone rows and three short rows of 170 clocks, with stops on edges 128 and 129 in both
+       conversions
    * - P1
      - 87 column rows at up to 333 s of CPU, with a vctrl search of about a minute before each, ran
        49 to 71 minutes on 8 cores.
@@ -137,10 +141,16 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
        replica's extracted wiring.
      - signoff/delay_chain.toml (DRC, LVS, chain_inl_drawn), edge testbench on the extracted chain
        printing delta (110 to 162 ps)
+   * - P4
+     - The 2.064 kHz tone spans 22.995 cycles in 4096 rows, so a plain FFT leaks enough to cap SNDR
+       near 53 dB even for an ideal quantiser.
+     - breaks sndr for a perfect converter
+     - SNDR comes from a four-parameter sine fit (IEEE 1241) at the 2.72 us row period. The spectrum
+       plot and SFDR use a 4-term Blackman-Harris window.
+     - tests/test_column_model.py: an ideal 11-bit quantiser on this tone reads 66.87 dB
    * - P5
      - At a code boundary the reset conversion's noise is a coin toss that the SNDR budget left out.
      - erodes sndr
-     - The budget counts the reset position, and the model testbench will print SNDR at the block
+     - The budget counts the reset position, and the model testbench prints SNDR at the block
        runs' reset position and the lowest over eight positions.
-     - not built yet, listed in signoff/pending with the error model
-
+     - model testbench at every corner, printing sndr_db and sndr_worst_reset_db: SNDR_FIGURES (CI)

@@ -222,11 +222,88 @@ def test_column_truncated_row_fails(tmp_path):
         measure.column_run(folder)
 
 
-def test_trim_measures_the_column_deck_only(tmp_path):
-    assert trim.measured("benches/chain.sp", tmp_path) == []
+def test_trim_measures_the_column_and_chain_decks_only(tmp_path):
+    assert trim.measured("benches/edge.sp", tmp_path) == []
     assert "code_lsb = 1021" in trim.measured("benches/column.sp", CASES / "column")
     with pytest.raises(measure.MeasurementError):
         trim.measured("benches/column.sp", tmp_path)
+    with pytest.raises(measure.MeasurementError):
+        trim.measured("benches/chain.sp", tmp_path)
+
+
+# DELAY CHAIN
+# start rises at 20 ns and falls at 32 ns, the chain input 0.3 ns after start, taps every 0.5 ns
+# after it except tap 5, 40 ps late, and tap 16 clears 4 ns after start falls.
+
+CHAIN_VDDL = 1.2
+CHAIN_TIME = np.arange(0, 60e-9 + 1e-15, 10e-12)
+
+
+def edge_wave(rise, fall=None):
+    """0 to vddl through a 20 ps ramp centred on rise, back to 0 centred on fall."""
+    wave = np.clip((CHAIN_TIME - rise) / 20e-12 + 0.5, 0, 1)
+    if fall is not None:
+        wave = np.minimum(wave, np.clip((fall - CHAIN_TIME) / 20e-12 + 0.5, 0, 1))
+    return wave * CHAIN_VDDL
+
+
+def chain_row(tap_times, clear=36e-9):
+    row = {"time": CHAIN_TIME, "v(start)": edge_wave(20e-9, 32e-9), "v(xchain.rstop)": edge_wave(20.3e-9, 32.2e-9)}
+    for tap, time in enumerate(tap_times, start=1):
+        row[f"v(tap{tap})"] = edge_wave(time, clear if tap == 16 else 33e-9)
+    return measure.Table("chain_row.txt", row)
+
+
+def chain_taps():
+    times = [20.3e-9 + 0.5e-9 * tap for tap in range(1, 17)]
+    times[4] += 40e-12
+    return times
+
+
+def test_chain_known_run():
+    found = dict(measure.chain(chain_row(chain_taps()), CHAIN_VDDL))
+    assert found["inl_ps"] == pytest.approx(40, abs=0.05)
+    assert found["span_ns"] == pytest.approx(8.0, abs=1e-4)
+    assert found["replica_ps"] == pytest.approx(300, abs=0.05)
+    assert found["clear_ns"] == pytest.approx(4.0, abs=1e-4)
+    longer = chain_taps()
+    longer[15] += 0.8e-9
+    found = dict(measure.chain(chain_row(longer), CHAIN_VDDL))
+    assert found["span_ns"] == pytest.approx(8.8, abs=1e-4)
+    assert found["inl_ps"] == pytest.approx(15 * 50, abs=0.05)
+
+
+def test_chain_error_follows_its_sign_and_size():
+    early = chain_taps()
+    early[9] -= 200e-12
+    late = chain_taps()
+    late[9] += 200e-12
+    base = dict(measure.chain(chain_row(chain_taps()), CHAIN_VDDL))["inl_ps"]
+    for times in (early, late):
+        assert dict(measure.chain(chain_row(times), CHAIN_VDDL))["inl_ps"] > base + 150
+
+
+def test_chain_tap_that_never_rose_fails():
+    times = chain_taps()
+    times[6] = 70e-9
+    with pytest.raises(measure.MeasurementError):
+        measure.chain(chain_row(times), CHAIN_VDDL)
+    with pytest.raises(measure.MeasurementError):
+        measure.chain(chain_row(chain_taps(), clear=80e-9), CHAIN_VDDL)
+
+
+def test_trim_span_and_a_chain_too_slow_for_its_window():
+    row = chain_row(chain_taps())
+    assert measure.trim_span(row, CHAIN_VDDL) == pytest.approx(8.0e-9, abs=1e-13)
+    slow = dict(row, **{"v(tap16)": edge_wave(70e-9)})
+    assert measure.trim_span(measure.Table("x", slow), CHAIN_VDDL) is None
+
+
+def test_chain_run_needs_its_files(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.chain_run(tmp_path)
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_run(tmp_path)
 
 
 # AUTO-ZERO

@@ -9,16 +9,16 @@ import staircase  # noqa: E402
 import trim  # noqa: E402
 
 
-def front_end_log(reset=(808e-9, 852.5e-9, 852.6e-9, 852.8e-9), signal=(920e-9, 964.4e-9, 964.5e-9, 964.7e-9),
-                  tap_step=0.5e-9, skip=None):
-    """A front-end log with tap k at k * tap_step after each conversion's chain input."""
+def front_end_log(reset=(44.5e-9, 44.6e-9, 44.8e-9), signal=(44.4e-9, 44.5e-9, 44.7e-9), tap_step=0.5e-9, skip=None):
+    """A front-end log with out, start and the chain input after each ramp crossing, and tap k at
+    k * tap_step after the chain input."""
     lines = ["Circuit: front-end delays"]
     for conversion, times in enumerate((reset, signal)):
         lines.append("crossings {} {}".format(conversion, " ".join(f"{time:.6e}" for time in times)))
         for tap in range(1, 17):
             if (conversion, tap) == skip:
                 continue
-            lines.append(f"tap {conversion} {tap} {times[3] + tap * tap_step:.6e}")
+            lines.append(f"tap {conversion} {tap} {tap * tap_step:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -33,20 +33,21 @@ def test_front_end_delays_from_the_crossings():
 
 
 def test_taps_are_averaged_over_both_conversions():
-    log = front_end_log().replace(f"tap 1 16 {964.7e-9 + 8e-9:.6e}", f"tap 1 16 {964.7e-9 + 8.2e-9:.6e}")
+    log = front_end_log().replace(f"tap 1 16 {8e-9:.6e}", f"tap 1 16 {8.2e-9:.6e}")
     assert model.crossing_delays(log)["taps_ns"][15] == pytest.approx(8.1)
 
 
 def test_start_may_cross_before_out():
-    found = model.crossing_delays(front_end_log(reset=(808e-9, 852.6e-9, 852.5e-9, 852.8e-9)))
+    found = model.crossing_delays(front_end_log(reset=(44.6e-9, 44.5e-9, 44.8e-9)))
     assert found["trip_rst_ns"] == pytest.approx(44.5)
     assert found["comparator_rst_ns"] == pytest.approx(44.6)
 
 
 @pytest.mark.parametrize("log", [
     front_end_log(skip=(1, 7)),
-    front_end_log(reset=(808e-9, -1, -1, -1)),
-    front_end_log(signal=(920e-9, 964.4e-9, 964.8e-9, 964.7e-9)),
+    front_end_log(reset=(-1, -1, -1)),
+    front_end_log(signal=(44.4e-9, 44.8e-9, 44.7e-9)),
+    front_end_log().replace(f"tap 0 9 {4.5e-9:.6e}", "tap 0 9 -1"),
     front_end_log().replace("crossings 1 ", "crossings 1 x"),
     front_end_log().replace("tap 0 3 ", "tap 0 3 fast "),
     "no crossings at all\n",

@@ -30,20 +30,7 @@ module column_logic_reset_tb;
   logic        flag;
   logic        over_range;
 
-  column_logic dut (
-      .cnt_clk(cnt_clk),
-      .rst_n(rst_n),
-      .row_sync(row_sync),
-      .qa(qa),
-      .qb(qb),
-      .q(q),
-      .tdc_rst(tdc_rst),
-      .arm(arm),
-      .dout(dout),
-      .valid(valid),
-      .flag(flag),
-      .over_range(over_range)
-  );
+  column_logic dut (.*);
 
   function automatic longint edge_time(input int edge_index);
     return longint'(edge_index) * PERIOD;

@@ -89,14 +89,17 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which
 | `make crossings` | the short testbenches and the column at levels 48 and 1840 at the crossings of the supply, temperature and passive ranges, recorded in doc/crossings.md |
 | `make mismatch`, `make chain-mismatch` | 100 mismatch samples of the spread and chain testbenches at tt, recorded in doc/records |
 | `make edge-sweep`, `make edge-mismatch` | the arm window and delta, the flip swept across each edge in 50 ps steps, and 24 edge samples, recorded in doc/records |
+| `make flow` | the logic through the stock OpenROAD flow with its port delays, as CI runs it |
+| `make datasheet-plots` | the datasheet's curves in doc/ from the model and staircase testbenches of the last `make signoff` |
 | `make tables` | regenerates the gm/ID and stage-delay tables (generated files, committed with their generators) |
 
 The targets after `make layout` run outside CI, because each takes from 20 minutes to over an hour on
 8 cores.
 
 Tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and KLayout (used by
-`signoff` for DRC, LVS and extraction), Python 3 with numpy, pytest and gdstk, the IHP SG13G2 PDK under
-`$PDK_ROOT`, and `signoff`. `.ci/run` installs the Python packages and checks that the rest is present.
+`signoff` for DRC, LVS and extraction), Yosys and OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with numpy, pytest, gdstk and matplotlib, the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`. `.ci/run` installs the Python packages and checks that the rest is present.
 
 ## Blocks
 
@@ -110,6 +113,7 @@ Tools on the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen and
 | column | cells/column.sp | the five cells above | ramp pix vcm_ref az1 az1b az2 az2b ibias vctrl cnt_clk cnt_clkb arm tdc_rst q16 ... q1 qa qb out start vdda vddl vssa |
 | column_logic | rtl/column_logic.sv | SystemVerilog | cnt_clk rst_n row_sync qa qb q[16:1] tdc_rst arm dout[10:0] valid flag over_range |
 | column_logic_cosim | sim/column_logic_cosim.sp | kit buffers, XSPICE bridges, d_cosim | cnt_clk row_sync rst_n qa qb q16 ... q1 tdc_rst arm d10 ... d0 valid flag over_range vddd vssd |
+| error model | model/column_model.py | Python | block parameters from benches/model.py |
 
 The delay chain is drawn by `layout/delay_chain.py` (gdstk) as a strip 8.0 um wide and 96.2 um tall
 (769.6 um2, signoff's delay_chain.area_um2). From the bottom it holds the stop-path replica with its
@@ -134,8 +138,31 @@ sample keeps the nominal chain's vctrl, as the shared DLL will. The column testb
 and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges. The
 ramp and pixel driver impedances must match, as the design notes explain under Comparator.
 
+## Testbenches
+
+| Testbench | File | What it holds | Main figures |
+|---|---|---|---|
+| column, spread | benches/column.sp through benches/trim.py | the whole column and the logic in d_cosim, one CDS row | code_error_lsb, analog_power_uw, code_lsb and flip_ps |
+| autozero | benches/autozero.sp | sampler and comparator from the previous row's flipped state | settle_error_uv, hysteresis_uv |
+| stability | benches/stability.sp | each auto-zero loop opened at its switch, Middlebrook injections | phase_margin_deg |
+| noise | benches/noise.sp | sampler and comparator at the trip point, .noise | input_noise_uv |
+| chain | benches/chain.sp through benches/trim.py | down-shifter, chain and latch load at the trimmed vctrl | inl_ps, span_ns |
+| edge | benches/edge.py | down-shifter, chain, latches and logic, flips 50 ps before each clock | code_error_lsb |
+| model | benches/model.py | trim, front-end runs of the column at three levels, stop generator runs, .noise, then the model over 4096 rows | sndr_db, sndr_worst_reset_db, enob, sfdr_db, inl_lsb, dnl_lsb |
+| staircase | benches/staircase.py | the column row beside the noiseless model from its own block runs | agreement_lsb |
+| logic | benches/logic.py | Icarus on rtl/column_logic.sv with vectors from the model, and a reset test | failures, unknown_outputs |
+| flow | benches/flow.py | tap_latches port delays at ss_cold and ff_hot, then the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, route_violations |
+
+The arithmetic of the column, chain, trim, auto-zero, stability and noise decks runs in
+benches/measure.py on the vectors that each deck writes. The edge decks keep theirs in the control
+block, and tests/test_edge_decks.py runs those lines on sources with known crossings. The model
+testbench reads the front-end runs' crossings in benches/model.py. Each measurement has a pytest case
+with a known answer.
+
 ## Documents
 
+- `doc/datasheet.md`: the column's pins, timing, results over the corners, power, area, curves and
+  what moved from the published design.
 - `doc/design_review.rst`: the plan's review cases, their fixes and the testbench that covers each.
 - `doc/design_notes.md`: design failures met while building, with cause and fix.
 - `doc/crossings.md`: the blocks at the crossings of the specification's ranges.

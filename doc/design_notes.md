@@ -112,6 +112,20 @@ Figures in this section come from hand runs of the chain testbench on the extrac
   a guessed down-shifter delay of 0.8 ns, so every lead came out long and every flip was caught. The
   ladder is now placed from the measured delay of early flips in the same run.
 
+## Measurements
+
+- **ngspice keeps a control-block meas result to 7 significant digits.** The auto-zero testbench
+  took inn and inp near 1 V at 1 uV resolution, and its residue moved by about 1.3 uV when the
+  arithmetic moved to Python on the wrdata vectors (benches/measure.py): 65.7 to 66.8 uV at tt on
+  the schematic (hand run of the autozero testbench). Every testbench now leaves its arithmetic to
+  benches/measure.py, which tests/test_measure.py checks against synthetic runs with known answers.
+- **The chain's tap times move with the solver's step history.** Moving the trim's span
+  measurement from meas to Python moved the trimmed vctrl by 1 uV at tt (0.626192 to 0.626191 V), and
+  the chain testbench's tap 16 then crossed 15 ps earlier (28.9825 against 28.9672 ns), while meas
+  and Python agree to the femtosecond on one run. The span therefore carries about 15 ps of
+  numerical scatter at a 100 ps step limit, which is part of the gap between the trim and chain
+  testbenches' spans (hand runs of the chain testbench, extracted chain).
+
 ## Error model
 
 Figures in this section come from hand runs of the model and staircase testbenches on the extracted
