@@ -75,7 +75,7 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
      - flow testbench (benches/flow.py): qa, qb and q enter the stock flow with delays from tap_latches
        runs at ss_cold and ff_hot. The fast corner's clock tree (0.14 to 0.16 ns) exceeds qa's minimum
        clock-to-q (0.095 ns), and the input buffer and gates ahead of the registers leave
-       HOLD_SLACK ns of hold slack (CI)
+       0.178 ns of hold slack (CI on 4bee025; tree and clock-to-q from a hand run of the flow testbench)
    * - S2
      - With a 16 LSB hold after the dip, OPA1 leaves its clip before one conversion and not the other,
        so the dark row flips 0.8 ns early against reset.
@@ -131,7 +131,8 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
      - erodes the CI time aim
      - The search is five short transients of the chain and its latch load, about 20 s. It stays over
        the plan's tenth of a row and is listed in signoff/pending.
-     - CI's wall time in the README
+     - CI's wall time in the README: 77 minutes on 8 cores for 4bee025, with 96 column rows, over the
+       30-minute aim and listed in signoff/pending
    * - P2
      - The drawn chain failed LVS on its estimated capacitors, and without them the replica lost the
        stop route's load, so delta grew.
@@ -153,4 +154,4 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
      - erodes sndr
      - The budget counts the reset position, and the model testbench prints SNDR at the block
        runs' reset position and the lowest over eight positions.
-     - model testbench at every corner, printing sndr_db and sndr_worst_reset_db: SNDR_FIGURES (CI)
+     - model testbench at every corner, printing sndr_db and sndr_worst_reset_db: 62.4 and 62.1 dB at tt, 62.2 and 62.2 dB at ss_cold, 61.2 and 61.1 dB at ff_hot (CI on 4bee025, model)

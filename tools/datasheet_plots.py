@@ -15,7 +15,7 @@ import column_model  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_level_(?P<level>[0-9.]+)_temp_(?P<temp>-?[0-9.]+)$")
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_level_(?P<level>[0-9.]+)(_temp_(?P<temp>-?[0-9.]+))?$")
 SIZE = (5.0, 3.0)
 DPI = 110
 

@@ -25,39 +25,43 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 ## Results
 
 The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
-`signoff/delay_chain.toml` that the clean-clone CI ran on this revision. The delay chain is its
-extracted layout (capacitance only), and every other block is a schematic with junction areas and
-estimated wire loads. Nothing is signed off as a whole: the column's verdict is SIGNOFF OPEN, with
-the open items in `signoff/pending`.
+`signoff/delay_chain.toml` that the clean-clone CI ran on revision 4bee025, with an empty HOME. Both
+configurations end in SIGNOFF PASS, every planted fault is caught (auto-zero, model, logic and
+layout), and the items left in `signoff/pending` are the plan's missed budgets and the SNDR stretch
+goal. The delay chain is its extracted layout (capacitance only), and every other block is a
+schematic with junction areas and estimated wire loads. SNDR, ENOB, SFDR, INL and DNL are the
+error model's, fed by block runs at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
 | Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
-| Analog power of the column, averaged over a row | at most 80 uW | 59.3 to 60.5 | (44.1 to 45.9) | (74.5 to 75.1) | column |
-| Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 65.7 | 51.2 | 49.3 | autozero |
-| Code error, flip 50 ps before a CNT_CLK / CNT_CLKb edge, extracted chain | at most 1 LSB | 0.40 / 0.40 | 0.40 / 0.40 | 0.40 / 0.40 | edge |
-| Chain integral error over 8 ns, extracted | at most 250 ps | 24.9 | 26.5 | 15.6 | chain |
-| Chain integral error over 8 ns, drawn chain's own configuration | at most 250 ps | 24.9 | 26.5 | 15.6 | chain (delay_chain.toml) |
+| Analog power of the column, averaged over a row | at most 80 uW | 59.3 to 60.5 | (44.9) | (74.9) | column |
+| Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 66.8 | 52.6 | 50.7 | autozero |
+| Code error, flip 50 ps before a clock edge, extracted chain | at most 1 LSB | 0.40 | 0.40 | 0.40 | edge |
+| Chain integral error over 8 ns, extracted | at most 250 ps | 24.0 | 26.5 | 15.6 | chain |
 | Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.41 | | | spread |
 | Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
 | Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
-| Model agreement, SNDR, logic testbench, reset test, flow | | not built yet | | | |
+| Model against transistors, 16-level staircase | at most 1 LSB | 1 | 1 | 1 | staircase |
+| SNDR, 2.064 kHz full-scale tone, 4096 rows (model) | at least 60 dB | 62.4 | 62.2 | 61.2 | model |
+| SNDR at the worst of eight reset positions (model) | | 62.1 | 62.2 | 61.1 | model |
+| Logic testbench failures (59 cases) / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
+| Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.247 / 0.178 | | | flow |
+| Routing violations of the logic | 0 | 0 | | | flow |
 
-The specification states the power at tt alone, and the other corners are given in parentheses.
-The crossings that once stopped a row or missed it are kept as rows at one corner each: the column
-at ss models with 2.97 and 1.08 V and 85 C (levels 48 and 1840, 0 and 1 LSB), the column at ff
-models with 3.63 and 1.32 V and -40 C (levels 48, 1024 and 1840, 0 LSB), and the edge
-testbench at the slow-hot crossing (0.60 LSB). The drawn chain's configuration passes DRC and
-LVS, and its layout fault (tap labels in the schematic's port order) is caught by LVS.
+The specification states the power at tt alone, and the other corners are given in parentheses. The
+crossings that once stopped a row or missed it are kept as rows at one corner each: the column at ss
+models with 2.97 and 1.08 V and 85 C (0 and 1 LSB), the column at ff models with 3.63 and 1.32 V and
+-40 C (0 LSB), and the edge testbench at the slow-hot crossing (0.60 LSB). The drawn chain's
+configuration passes DRC and LVS, and its layout fault is caught by LVS. The staircase's two codes
+differ by one LSB at 2, 2 and 4 of the 16 levels at tt, ss_cold and ff_hot, in both directions. The
+model reads ENOB 10.07, 10.04 and 9.88 and SFDR 81.5, 76.2 and 79.7 dB, and the SNDR stretch goal
+of 63 dB is missed. The logic through the stock flow takes 8,132 um2 of standard cells.
 
 Every row that holds the chain runs at the vctrl that the trim search finds at its corner: 0.626 V
-at tt, 0.710 V at ss_cold and 0.592 V at ff_hot, for a span of 7.99, 7.94 and 8.01 ns in the trim
-deck. The column testbench prints each conversion's trip delay beside its code. The two conversions
-agree within 58 ps at every level and corner, and the reset code is 105 to 106 (tt), 119 to 120
-(ss_cold) and 100 to 101 (ff_hot) LSB against the plan's limit of 176. The edge testbench places
-its flips 50.3 to 52.3 ps ahead of the edges, and its reference flip sits mid-code, so its own
-rounding adds about 0.4 LSB. delta reads 81 to 87 ps at ff_hot, 109 to 120 ps at tt and 153 to 165 ps at ss_cold and
-the slow-hot crossing.
+at tt, 0.710 V at ss_cold and 0.592 V at ff_hot. The model testbench reads the arm window as 207 to
+210 ps at tt, 315 to 316 ps at ss_cold and 148 to 152 ps at ff_hot, and delta as 109 to 120, 153 to
+162 and 81 to 87 ps.
 
 Outside CI, each on the revision its record names:
 
@@ -69,10 +73,10 @@ Outside CI, each on the revision its record names:
 | `make edge-sweep`, the flip across each edge in 50 ps steps (schematic chain) | every code within 0.60 LSB; arm window 148 to 316 ps, delta 52 to 129 ps | doc/records/edge_sweep.md |
 | `make edge-mismatch`, 24 samples at tt (schematic chain) | 23 samples within 0.60 LSB, sample 19 stopped on 'timestep too small' | doc/records/edge_mismatch.md |
 
-One column row takes 250 to 273 s of CPU at tt and 300 to 319 s at ss_cold (about 30,000 time
-points at reltol 1e-4) and its trim search 20 to 35 s more, and an edge row with its
-trim and placement runs takes 220 to 311 s. The whole CI run took 31 minutes on 8 cores, against
-the 30 minutes that CI aims at.
+One column row takes 223 to 300 s of ngspice analysis over the corners (about 30,000 time points
+at reltol 1e-4), the staircase's own block runs 55 s on average, and the model testbench's block
+runs 282 to 304 s. The whole CI run took 77 minutes on 8 cores (4,597 s), against the 30 minutes
+that CI aims at, because it holds 96 column rows.
 
 ## Using it
 

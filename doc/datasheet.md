@@ -75,11 +75,48 @@ Each figure names its source: the transistor schematic (junction areas and estim
 with the extracted delay chain, the drawn chain alone, or the model fed by block runs at the corner.
 The column's configuration stays SIGNOFF OPEN while any item of signoff/pending fails.
 
-RESULTS_TABLE
+All figures come from the clean-clone CI run on revision 4bee025 (`signoff run` on
+signoff/column_adc.toml and signoff/delay_chain.toml, both SIGNOFF PASS). The delay chain is its
+extracted layout (capacitance only) and every other block a schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source, testbench |
+|---|---|---|---|---|---|
+| Code error, levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | schematic, column |
+| Analog power over a row | at most 80 uW | 59.3 to 60.5 | (44.9) | (74.9) | schematic, column |
+| Auto-zero residue after 600 ns | at most 122 uV | 66.8 | 52.6 | 50.7 | schematic, autozero |
+| Code error, flip 50 ps before an edge | at most 1 LSB | 0.40 | 0.40 | 0.40 | extracted chain, edge |
+| Chain integral error over 8 ns | at most 250 ps | 24.0 | 26.5 | 15.6 | extracted chain, chain |
+| Mid-scale code spread, 24 samples | at most 0.8 LSB sigma | 0.41 | | | schematic, spread |
+| Comparator noise (.noise estimate) | at most 150 uV | 93.4 | 81.5 | 114.2 | schematic, noise |
+| Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | schematic, stability |
+| Model against transistors, 16 levels | at most 1 LSB | 0 to 1 | 0 to 1 | 0 to 1 | schematic and model, staircase |
+| SNDR, 2.064 kHz full-scale tone, 4096 rows | at least 60 dB | 62.4 | 62.2 | 61.2 | model, model |
+| SNDR, lowest of eight reset positions | | 62.1 | 62.2 | 61.1 | model, model |
+| ENOB / SFDR | | 10.07 / 81.5 dB | 10.04 / 76.2 dB | 9.88 / 79.7 dB | model, model |
+| INL / DNL, noiseless slow ramp | | 0.66 / 0.86 LSB | 0.14 / 0.08 LSB | 0.87 / 0.62 LSB | model, model |
+| Logic testbench failures, 59 cases | 0 | 0 | | | Icarus on the RTL, logic |
+| Unknown outputs after reset, 524 checks | 0 | 0 | | | Icarus on the RTL, logic |
+| Worst setup / hold slack, 5 % derate | at least 0 ns | 1.247 / 0.178 | | | stock flow, slow and fast Liberty, flow |
+| Routing violations | 0 | 0 | | | stock flow, flow |
+
+The power limit is stated at tt, so the other corners stand in parentheses (level 1024). The
+staircase codes differ by one LSB at 2 of 16 levels at tt, 2 at ss_cold and 4 at ff_hot, in both
+directions. The SNDR stretch goal of 63 dB is missed at every corner. The INL and DNL at tt and
+ff_hot come from the reset conversion's code stepping once along the ramp, because its delay follows
+the previous row's level (design notes, Error model).
 
 ## Power by block
 
-POWER_TABLE
+From the column testbench at level 1024 and tt (CI run above), averaged over the row from t0.
+
+| Supply | Blocks | Power (uW) |
+|---|---|---|
+| vdda, 3.3 V | comparator with its bias (ibias 0.5 uA included), sampler switches | 54.8 |
+| vddl, 1.2 V | down-shifter, delay chain with its mirror leg, tap latches and stop generator | 5.1 |
+| total | | 59.9 |
+
+The testbench has one source per supply, so the 1.2 V blocks are not split further. The logic's
+supply (vddd) and the bench's ramp and clocks are not counted.
 
 ## Area
 
@@ -87,7 +124,7 @@ The delay chain is drawn: 8.0 um by 96.2 um (769.6 um2), with the stop-path repl
 leg, two dummy stages and the 16 stages in one strip. The other analog blocks are not drawn yet.
 Their MIM capacitors alone take about 5,760 um2 of plate (C1, C2 and C3 at 2 pF each, the coupling
 and bias capacitors), which sets the column's length more than any device. The logic through the
-stock flow with the kit's standard cells takes CELL_AREA um2 of cells at the slow and fast corners.
+stock flow with the kit's standard cells takes 8,132 um2 of cells at the slow and fast corners.
 It is not pitch-matched, and a column array needs a custom counter row.
 
 ![Delay chain layout, bottom at the left](delay_chain_layout.png)
@@ -154,4 +191,6 @@ changed what the process or the specification asked for.
 - The SNDR and the linearity are the model's. The model takes a column's chain mismatch from the
   chain's mismatch record (span sigma over four, one fixed draw), not from the transistors in CI.
 - Only the delay chain is drawn and extracted (capacitance only).
-- PENDING_LIST
+- signoff/pending lists the plan's budgets that are missed (row CPU, trim CPU, output-stage current,
+  arm window, delta, trip-delay match, an edge mismatch sample, the trim and chain spans, the CI
+  time) and the SNDR stretch goal. No limit of the specification is missed.
