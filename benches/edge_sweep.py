@@ -14,8 +14,8 @@ REFERENCE_FLIP = 36.25e-9  # after the base, 4.25 ns past the CNT_CLK edge at 32
 # ARM WINDOW
 
 def window_search(run, steps=edge.WINDOW_STEPS, lower=edge.WINDOW_RANGE[0], upper=edge.WINDOW_RANGE[1]):
-    """Bisects the lead of a flip ahead of both kinds of edge at once. run(leads) takes the aimed
-    lead per edge kind and returns each one's measured lead and whether that edge caught it."""
+    """Bisects how far a flip leads both kinds of edge at once. run(leads) takes the aimed lead per
+    edge kind and returns each one's measured lead and whether that edge caught it."""
     tried = {target: [] for target in edge.TARGETS}
     for _ in range(steps):
         aims = {}
