@@ -86,6 +86,8 @@ signoff: rtl layout
 	signoff run signoff/delay_chain.toml
 
 test: pytest signoff
+	@echo "CPU of the bench runs (tools/ci_cpu.py):"
+	$(PYTHON) tools/ci_cpu.py build/signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

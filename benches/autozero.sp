@@ -75,6 +75,9 @@ foreach sweep 40 20
   tran 5n $&tstop 0 5n
   wrdata autozero_sweep_{$sweep}us.txt v(ramp) v(out)
 end
+
+* CPU OF THIS RUN
+rusage time
 .endc
 
 .end

@@ -43,6 +43,8 @@ Xb16 l16 q16 vddl 0 sg13g2_buf_1
 Xba la qa vddl 0 sg13g2_buf_1
 Xbb lb qb vddl 0 sg13g2_buf_1
 
+* The trim search runs this same deck and halts it once tap 16 has risen, so that both read the
+* span from the same simulation.
 .options method=gear reltol=1e-4
 .csparam vddl={vddl}
 

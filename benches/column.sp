@@ -71,8 +71,9 @@ Xcol ramp pix vcm_ref az1 az1b az2 az2b ibias vctrl cnt_clk cnt_clkb arm tdc_rst
 Xlogic cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 tdc_rst arm
 + d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range vddd 0 column_logic_cosim
 
-* Gear integration at reltol 1e-4 with a 0.5 ns maximum step. At reltol 1e-3 some mismatch samples
-* stopped on 'timestep too small' at a comparator flip, and with 1 ns steps some corners did too.
+* Gear integration at reltol 1e-4 with a 0.5 ns maximum step, the setting of every deck that holds
+* the chain. At reltol 1e-3 rows stopped on 'timestep too small' at a comparator edge (ss_cold, and
+* mismatch samples), and tap 16 moved by up to 58 ps against a reltol 1e-5 reference.
 .options method=gear reltol=1e-4
 .tran 1n {t0+2750n} 0 0.5n
 .csparam t0={t0} level={level} vdd={vdd} vddl={vddl}

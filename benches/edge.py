@@ -246,6 +246,7 @@ def main():
     print(f"trim_cpu_s = {after_trim - before:.1f}")
     print(f"placement_cpu_s = {after_placement - after_trim:.1f}")
     print(f"row_cpu_s = {after_row - after_placement:.1f}")
+    print(f"bench_cpu_s = {trim.bench_cpu_seconds():.1f}")
     return 0
 
 

@@ -40,10 +40,10 @@ Xlogic cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q
 + d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range vddl 0 column_logic_cosim
 .include sim/column_logic_cosim.sp
 
-* reltol 1e-3 and a 0.5 ns step limit, as in the column testbench. The comparator edges carry a corner every 50 ps, which
+* reltol 1e-4 and a 0.5 ns step limit, as in the column testbench. The comparator edges carry a corner every 50 ps, which
 * holds the time step fine over each flip. d_cosim cannot restart after a reset, so both cases run
 * in one transient.
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 .tran 1n 5466n 0 0.5n
 .csparam vhalf={vddl/2}
 

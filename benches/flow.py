@@ -389,6 +389,7 @@ def main():
     print(f"latch_cpu_s = {latch_cpu:.1f}")
     print(f"latch_wall_s = {latch_wall:.1f}")
     print(f"flow_cpu_s = {cpu_seconds() - before - latch_cpu:.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     for line in repairs:
         print(f"# {line}")
     return 0

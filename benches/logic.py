@@ -1,5 +1,6 @@
 import os
 import pathlib
+import resource
 import re
 import subprocess
 import sys
@@ -111,6 +112,8 @@ def main():
     print(f"failures = {failures}")
     print(f"reset_checks = {checks}")
     print(f"unknown_outputs = {unknown}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -171,6 +171,10 @@ def column(row, settings):
     def high(node, at):
         return int(value_at(time, row[f"v({node})"], at) > half_logic)
 
+    def rise(values, threshold, start, end):
+        found = crossing(time, values, threshold, start, "rise")
+        return None if found is None or found > end else found
+
     # OUTPUT CODE
     read = t0 + 2744e-9
     code = sum(high(f"d{bit}", read) << bit for bit in range(BITS))
@@ -194,20 +198,34 @@ def column(row, settings):
 
     # TRIP DELAYS
     # The ramp is back at its auto-zero level 8 ns after each conversion start, plus the level on signal.
-    flip_rst = need_crossing(time, row["v(out)"], half_analog, t0 + 624e-9, "rise", "out in the reset conversion")
-    flip_sig = need_crossing(time, row["v(out)"], half_analog, t0 + 1680e-9, "rise", "out in the signal conversion")
+    # Above the input range the signal ramp returns before out rises, so that row has no signal flip
+    # and reads as the logic reports it. A reset conversion without a flip leaves no row readable.
+    read_rst = t0 + 1680e-9
+    flip_rst = rise(row["v(out)"], half_analog, t0 + 624e-9, read_rst)
+    if flip_rst is None:
+        raise MeasurementError(f"out in the reset conversion never rises through {half_analog:g} before {read_rst:g}")
+    flip_sig = rise(row["v(out)"], half_analog, read_rst, row_end)
     trip_rst = start_rst + 8e-9
     trip_sig = start_sig + 8e-9 + level * LSB_TIME
+    figures.append(("signal_flip", int(flip_sig is not None)))
     figures.append(("trip_delay_rst_ns", (flip_rst - trip_rst) * 1e9))
-    figures.append(("trip_delay_sig_ns", (flip_sig - trip_sig) * 1e9))
-    figures.append(("flip_ps", (flip_sig - flip_rst - SIGNAL_START - level * LSB_TIME) * 1e12))
+    if flip_sig is not None:
+        figures.append(("trip_delay_sig_ns", (flip_sig - trip_sig) * 1e9))
+        figures.append(("flip_ps", (flip_sig - flip_rst - SIGNAL_START - level * LSB_TIME) * 1e12))
 
     # CODES FROM THE LATCHES
-    # Each conversion's code is its stopping edge less the taps that the edge had passed.
+    # Each conversion's code is its stopping edge less the taps that the edge had passed. A stop up to
+    # EDGE_GUARD after a conversion's read edge is still taken by that edge.
     stops = row["v(qa)"] + row["v(qb)"]
+    stop_rst = rise(stops, half_logic, start_rst, read_rst + EDGE_GUARD)
+    if stop_rst is None:
+        raise MeasurementError(f"qa + qb in the reset conversion never rise through {half_logic:g} before {read_rst:g}")
+    stop_sig = rise(stops, half_logic, start_sig, row_end + EDGE_GUARD)
+    figures.append(("signal_stop", int(stop_sig is not None)))
     codes = []
-    for name, start, frozen in (("rst", start_rst, t0 + 1678e-9), ("sig", start_sig, t0 + 2734e-9)):
-        stop = need_crossing(time, stops, half_logic, start, "rise", f"qa + qb in the {name} conversion")
+    for name, start, stop, frozen in (("rst", start_rst, stop_rst, t0 + 1678e-9), ("sig", start_sig, stop_sig, t0 + 2734e-9)):
+        if stop is None:
+            continue
         edge = COUNT_STEP * math.floor((stop - start - EDGE_GUARD) / COUNT_STEP)
         taps = sum(high(f"q{tap}", frozen) for tap in range(1, TAPS + 1))
         codes.append((name, edge, edge / LSB_TIME - taps))
@@ -381,9 +399,10 @@ def trim_span(row, vddl):
 
 
 def trim_run(folder):
+    """Span in ns of a chain testbench run that may have stopped after tap 16 rose."""
     folder = pathlib.Path(folder)
-    path = folder / "trim_settings.txt"
-    span = trim_span(read_table(folder / "trim_chain.txt"), need(read_values(path), "vddl", path))
+    path = folder / "chain_settings.txt"
+    span = trim_span(read_table(folder / "chain_row.txt"), need(read_values(path), "vddl", path))
     return None if span is None else span * 1e9
 
 

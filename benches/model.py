@@ -15,7 +15,11 @@ import trim  # noqa: E402
 ROOT = trim.ROOT
 TRIP_LEVELS = (48, 944, 1840)  # bottom, middle and top of the tone
 WINDOW_RANGE = (50e-12, 7.5e-9)  # arm window search, s, most of a half period
-WINDOW_STEPS = 10  # bracket under 8 ps
+WINDOW_WIDTH = 8e-12  # widest bracket, s
+WINDOW_STEPS = 11  # at most, ten halvings above a missed first aim
+# The first run aims at the fourth bisection point of the range (516 ps), above the window at every
+# corner. A catch there stands for the three runs above it, and a miss moves the bisection above it.
+WINDOW_FIRST_AIM = WINDOW_RANGE[0] + (WINDOW_RANGE[1] - WINDOW_RANGE[0]) / 16
 CHAIN_RECORD = ROOT / "doc/records/chain_mismatch.md"
 SPREAD_SEED = 1
 NOISE_SEED = 1
@@ -76,10 +80,11 @@ def crossing_delays(log):
     return found
 
 
-def stop_generator(folder, header, netlist, vctrl, vdd, steps, window_range, decided=None):
+def stop_generator(folder, header, netlist, vctrl, vdd, steps, window_range, decided, first_aim=None):
     """Arm window, delta and stop delay for each clock, from short conversions near each edge. The arm
-    window is bisected inside window_range ahead of both kinds of edge at once, for the given count of
-    steps, or until decided(stops) says that the rest of the bracket cannot change what is asked."""
+    window is bisected inside window_range ahead of both kinds of edge at once, for at most the given
+    count of steps, until decided(stops) says that the rest of the bracket cannot change what is asked.
+    The first step aims at first_aim when given, and at the middle of the range otherwise."""
     placed = edge.placement(folder, header, netlist, vctrl, vdd)
     by_stop = {found["stop_edge"]: found for found in placed.values()}
     if set(by_stop) != {"clk", "clkb"}:
@@ -95,19 +100,34 @@ def stop_generator(folder, header, netlist, vctrl, vdd, steps, window_range, dec
                 for name, (low, high) in brackets().items()}
 
     for step in range(steps):
-        if decided is not None and decided(stops()):
+        if decided(stops()):
             break
         aims = {target: (low + high) / 2 for target, (low, high) in brackets().items()}
+        if step == 0 and first_aim is not None:
+            aims = dict.fromkeys(aims, first_aim)
         flips = [edge_sweep.aimed(index, target, aims[target], placed) for index, target in enumerate(edge.TARGETS)]
         readings = edge.timing_run(folder, f"window{step + 1}", header, netlist, vctrl, vdd, flips)
         for (target, _), found in zip(flips, readings):
             tried[target].append((found["lead"], found["caught"]))
-
-    if decided is None:
-        for name, (low, high) in brackets().items():
-            if low == window_range[0] or high == window_range[1]:
-                raise trim.SimulationError(f"the arm window of the {name} edge lies outside the searched range")
     return stops()
+
+
+def narrow(stops, width=WINDOW_WIDTH):
+    """Whether every arm window bracket is narrower than width, in s."""
+    return all(high - low < width * 1e9 for low, high in (found["arm_bracket_ns"] for found in stops.values()))
+
+
+def proven(stops, window_range=WINDOW_RANGE, width=WINDOW_WIDTH):
+    """Fails unless every arm window lies between a missed and a caught flip, narrower than width."""
+    if set(stops) != set(edge.TARGETS):
+        raise trim.SimulationError("the arm window search did not give both edges")
+    for name, found in stops.items():
+        low, high = found["arm_bracket_ns"]
+        if low < window_range[0] * 1e9 + 1e-6 or high > window_range[1] * 1e9 - 1e-6:
+            raise trim.SimulationError(f"the arm window of the {name} edge lies outside the searched range")
+        if not high - low < width * 1e9:
+            raise trim.SimulationError(f"the arm window bracket of the {name} edge is {(high - low) * 1e3:.1f} ps "
+                                       f"wide after the last step")
 
 
 def comparator_noise(folder, header, netlist):
@@ -166,7 +186,9 @@ def main():
         before = edge.cpu_seconds()
         vctrl, span = trim.trim(folder / "trim", header, netlist)
         trips = {level: front_end(folder / "blocks", header, netlist, vctrl, level) for level in TRIP_LEVELS}
-        stops = stop_generator(folder / "blocks", header, netlist, vctrl, vdd, WINDOW_STEPS, WINDOW_RANGE)
+        stops = stop_generator(folder / "blocks", header, netlist, vctrl, vdd, WINDOW_STEPS, WINDOW_RANGE, narrow,
+                               WINDOW_FIRST_AIM)
+        proven(stops)
         noise = comparator_noise(folder / "blocks", header, netlist)
         blocks_cpu = edge.cpu_seconds() - before
         values = parameters(trips, stops, noise)
@@ -192,6 +214,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"bench_cpu_s = {trim.bench_cpu_seconds():.1f}")
     return 0
 
 

@@ -48,6 +48,9 @@ wrdata noise_gain.txt v(xc.o2p) v(xc.o2n)
 noise v(xc.o2p,xc.o2n) VRAMP dec 20 10 10G
 setplot noise2
 print onoise_total > noise_total.txt
+
+* CPU OF THIS RUN
+rusage time
 .endc
 
 .end

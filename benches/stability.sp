@@ -80,6 +80,9 @@ alterparam imode=1
 reset
 ac dec 40 1k 10G
 wrdata stability_az2_current.txt i(vj2p) i(vj2n) i(vf2p) i(vf2n)
+
+* CPU OF THIS RUN
+rusage time
 .endc
 
 .end

@@ -85,6 +85,7 @@ def main():
         if name in row and row[name] is not None:
             print(f"row_{name} = {row[name]:.3f}")
     print(f"model_blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"bench_cpu_s = {trim.bench_cpu_seconds():.1f}")
     return 0
 
 

@@ -2,9 +2,11 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
+import clock
 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -17,6 +19,7 @@ FIRST_GUESSES = (0.62, 0.80)  # V, two points on either side of every corner's v
 VCTRL_LIMITS = (0.45, 1.32)
 SLOW_STEP = 0.08  # V, taken up when tap 16 never rose in the window
 MIN_CHORD = 0.004  # V
+STOP_FRACTION = 0.9  # of vddl, on tap 16, well past the half-supply crossing that is measured
 
 LEAF_CELLS = ("sampler", "comparator", "downshifter", "delay_chain", "tap_latches")
 
@@ -55,6 +58,12 @@ def figure(found, name):
 
 # RUNNING NGSPICE
 
+def bench_cpu_seconds():
+    """CPU of this command and every simulation that it has run, for the bench's cost."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def nominal(header):
     """The corner's header with every mismatch library section replaced by its nominal one."""
     return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", header, flags=re.MULTILINE)
@@ -69,7 +78,7 @@ def spiceinit(folder):
 
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", flags=re.IGNORECASE | re.MULTILINE)
-FAILURE = re.compile(r"^\s*(Error|error)\b|mismatched XSPICE/co-simulator", flags=re.MULTILINE)
+FAILURE = re.compile(r"^\s*(Error|error)\b|mismatched XSPICE/co-simulator|XSPICE time is behind vtime", flags=re.MULTILINE)
 
 
 def expand(text, root=ROOT, depth=0):
@@ -93,6 +102,10 @@ def simulate(folder, name, text):
     spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(expand(text))
+    try:
+        clock.prepare(folder, deck.read_text())
+    except clock.ClockError as failure:
+        raise SimulationError(str(failure)) from None
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -169,16 +182,31 @@ def search(span_at, steps=TRIM_STEPS, guesses=FIRST_GUESSES):
     return v_last, span_last
 
 
+def halted(body):
+    """The chain testbench's lines with a stop once tap 16 has risen after the power-up. Up to the
+    stop the run is the chain testbench's own, step for step."""
+    lines = body.split("\n")
+    runs = [index for index, line in enumerate(lines) if re.match(r"\s*tran\s", line, flags=re.IGNORECASE)]
+    if len(runs) != 1:
+        raise SimulationError(f"the chain testbench holds {len(runs)} tran lines, not one")
+    # Every condition must hold. tap16 can still be high from the power-up when the chain input rises
+    # (slow corners at a low vctrl), and then the span reads as too slow.
+    stop = [f"let tap16_high = {STOP_FRACTION} * vddl",
+            f"stop when time gt {measure.CHAIN_FROM * 1e9:g}n when v(xchain.rstop) gt $&tap16_high"
+            " when v(tap16) gt $&tap16_high"]
+    return "\n".join(lines[:runs[0]] + stop + lines[runs[0]:])
+
+
 def trim(folder, header, netlist):
-    """Searches vctrl for an 8 ns span on the nominal chain with its latch load, at the corner."""
-    body = deck_body(ROOT / "benches/trim_chain.sp")
+    """Searches vctrl for an 8 ns span on the nominal chain in the chain testbench, at the corner."""
+    body = halted(deck_body(ROOT / "benches/chain.sp"))
     title = "Chain span at one vctrl"
     count = [0]
 
     def span_at(v):
         count[0] += 1
-        deck = assemble(title, nominal(header), netlist, body, {"vtrim": f"{v:.6f}"})
-        (folder / "trim_chain.txt").unlink(missing_ok=True)
+        deck = assemble(title, nominal(header), netlist, body, {"vctrl_set": f"{v:.6f}"})
+        (folder / "chain_row.txt").unlink(missing_ok=True)
         simulate(folder, f"trim{count[0]}", deck)
         try:
             return measure.trim_run(folder)
@@ -225,6 +253,7 @@ def main(argv):
         if FIGURE.match(line):
             print(line.strip())
     print("\n".join(row))
+    print(f"bench_cpu_s = {bench_cpu_seconds():.1f}")
     return 0
 
 

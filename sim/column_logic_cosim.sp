@@ -1,7 +1,6 @@
 .subckt column_logic_cosim cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 tdc_rst arm d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range vddd vssd supply={vddl}
 
 * INPUT BUFFERS
-Xin_cnt_clk cnt_clk_buffered cnt_clk vddd vssd sg13g2_buf_1
 Xin_row_sync row_sync_buffered row_sync vddd vssd sg13g2_buf_1
 Xin_rst_n rst_n_buffered rst_n vddd vssd sg13g2_buf_1
 Xin_qa qa_buffered qa vddd vssd sg13g2_buf_1
@@ -23,17 +22,29 @@ Xin_q3 q3_buffered q3 vddd vssd sg13g2_buf_1
 Xin_q2 q2_buffered q2 vddd vssd sg13g2_buf_1
 Xin_q1 q1_buffered q1 vddd vssd sg13g2_buf_1
 
+* COUNTER CLOCK
+* The registers take CNT_CLK as digital events 40 ps after the analog clock's mid-supply crossings,
+* about the input buffer's delay, written beside the deck from its own clock source by
+* benches/clock.py. Bridging the analog clock at each of its edges cost a quarter of a row's time
+* points. The analog CNT_CLK still drives the stop generator, and qa's hold against a later routed
+* clock is the flow's check.
+Aclock [cnt_clk_digital] counter_clock
+.model counter_clock d_source(input_file="cnt_clk_events.txt")
+
 * INPUT BRIDGES
-* Both thresholds sit at half the supply, so no input is ever unknown. An unknown clock would give the
-* logic a second rising edge on its way from 0 through x to 1.
-Ainputs [cnt_clk_buffered row_sync_buffered rst_n_buffered qa_buffered qb_buffered q16_buffered q15_buffered q14_buffered q13_buffered q12_buffered q11_buffered q10_buffered q9_buffered q8_buffered q7_buffered q6_buffered q5_buffered q4_buffered q3_buffered q2_buffered q1_buffered]
-+ [cnt_clk_digital row_sync_digital rst_n_digital qa_digital qb_digital q16_digital q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital] logic_in
+* Both thresholds sit at half the supply, so no input is ever unknown.
+Ainputs [row_sync_buffered rst_n_buffered qa_buffered qb_buffered q16_buffered q15_buffered q14_buffered q13_buffered q12_buffered q11_buffered q10_buffered q9_buffered q8_buffered q7_buffered q6_buffered q5_buffered q4_buffered q3_buffered q2_buffered q1_buffered]
++ [row_sync_digital rst_n_digital qa_digital qb_digital q16_digital q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital] logic_in
 .model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=1p fall_delay=1p
 
 * LOGIC
 Alogic [cnt_clk_digital row_sync_digital rst_n_digital qa_digital qb_digital q16_digital q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital]
 + [tdc_rst_digital arm_digital d10_digital d9_digital d8_digital d7_digital d6_digital d5_digital d4_digital d3_digital d2_digital d1_digital d0_digital valid_digital flag_digital over_range_digital] column_logic_vvp
-.model column_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic.vvp"] delay=1p
+* The logic runs only on accepted time steps (irreversible), since Icarus cannot step back. An
+* output delay shorter than the 0.5 ns step limit made the solver cut an accepted step back to the
+* new output, and a failed retry there left it behind the co-simulator's time (a time reversal in
+* Icarus). With 500 ps, about a routed clock tree and flip-flop, every output lies ahead of the step.
+.model column_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic.vvp"] delay=500p irreversible=1
 
 * OUTPUT BRIDGES
 Aoutputs [tdc_rst_digital arm_digital d10_digital d9_digital d8_digital d7_digital d6_digital d5_digital d4_digital d3_digital d2_digital d1_digital d0_digital valid_digital flag_digital over_range_digital]

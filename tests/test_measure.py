@@ -145,17 +145,10 @@ def test_average_and_maximum_keep_to_their_window():
 COLUMN = {
     "code_error_lsb": 3, "code_lsb": 1021, "valid": 1, "flag": 0, "over_range": 0,
     "analog_power_uw": 55.5, "power_vdda_uw": 49.5, "power_vddl_uw": 6.0, "output_stage_current_ua": 1.5 + 2 * 2e-9 / 2 / 2736e-9, "output_stage_peak_ua": 3.5,
-    "trip_delay_rst_ns": 0.3, "trip_delay_sig_ns": 0.45, "flip_ps": 150.0,
-    "d_rst": 43, "d_sig": 1063, "stop_edge_rst_ns": 24.0, "stop_edge_sig_ns": 536.0,
+    "signal_flip": 1, "trip_delay_rst_ns": 0.3, "trip_delay_sig_ns": 0.45, "flip_ps": 150.0,
+    "signal_stop": 1, "d_rst": 43, "d_sig": 1063, "stop_edge_rst_ns": 24.0, "stop_edge_sig_ns": 536.0,
     "start_low_1690": 1, "tap16_low_1690": 0,
 }
-
-
-def test_column_known_row():
-    pairs = measure.column_run(CASES / "column")
-    assert [name for name, _ in pairs] == list(COLUMN)
-    for name, value in pairs:
-        assert value == pytest.approx(COLUMN[name], rel=1e-6, abs=1e-6), name
 
 
 def test_column_code_follows_each_bit(tmp_path):
@@ -191,6 +184,69 @@ def test_column_without_a_flip_fails(tmp_path):
     folder = case(tmp_path, "column")
     path = folder / "column_row.txt"
     replace_column(path, "v(out)", np.zeros(len(column_of(path, "time"))))
+    with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+# Level 2000 over the range: the reset conversion as above, no signal flip and no signal stop, and
+# the logic's 2047 - 43 = 2004 with over_range set.
+
+OVER_RANGE = {
+    "code_error_lsb": 4, "code_lsb": 2004, "valid": 1, "flag": 0, "over_range": 1,
+    "analog_power_uw": 55.5, "power_vdda_uw": 49.5, "power_vddl_uw": 6.0, "output_stage_current_ua": 1.5 + 2 * 2e-9 / 2 / 2736e-9, "output_stage_peak_ua": 3.5,
+    "signal_flip": 0, "trip_delay_rst_ns": 0.3,
+    "signal_stop": 0, "d_rst": 43, "stop_edge_rst_ns": 24.0,
+    "start_low_1690": 1, "tap16_low_1690": 0,
+}
+
+
+@pytest.mark.parametrize("folder, expected", [("column", COLUMN), ("column_over_range", OVER_RANGE)])
+def test_column_known_rows(folder, expected):
+    pairs = measure.column_run(CASES / folder)
+    assert [name for name, _ in pairs] == list(expected)
+    for name, value in pairs:
+        assert value == pytest.approx(expected[name], rel=1e-6, abs=1e-6), name
+
+
+def test_column_flip_without_a_stop_keeps_the_flip_figures(tmp_path):
+    folder = case(tmp_path, "column")
+    path = folder / "column_row.txt"
+    replace_column(path, "v(qb)", np.zeros(len(column_of(path, "time"))))
+    found = figures(measure.column_run(folder))
+    assert found["signal_flip"] == [1] and found["signal_stop"] == [0]
+    assert found["trip_delay_sig_ns"] == [pytest.approx(0.45)]
+    assert found["d_rst"] == [pytest.approx(43)]
+    assert "d_sig" not in found and "stop_edge_sig_ns" not in found
+
+
+def test_column_flip_and_stop_after_the_read_edge_are_not_taken(tmp_path):
+    folder = case(tmp_path, "column_over_range")
+    path = folder / "column_row.txt"
+    time = column_of(path, "time")
+    late = [0, 160e-9 + 2738e-9, 160e-9 + 2742e-9]
+    replace_column(path, "v(out)", np.maximum(column_of(path, "v(out)"), np.interp(time, late, [0, 0, 3.3])))
+    replace_column(path, "v(qb)", np.interp(time, late, [0, 0, 1.2]))
+    found = figures(measure.column_run(folder))
+    assert found["signal_flip"] == [0] and found["signal_stop"] == [0]
+    assert "trip_delay_sig_ns" not in found and "d_sig" not in found
+
+
+def test_column_reset_without_a_stop_fails(tmp_path):
+    folder = case(tmp_path, "column_over_range")
+    path = folder / "column_row.txt"
+    replace_column(path, "v(qa)", np.zeros(len(column_of(path, "time"))))
+    with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+@pytest.mark.parametrize("folder_name", ["column", "column_over_range"])
+def test_column_reset_flip_after_its_read_fails(tmp_path, folder_name):
+    folder = case(tmp_path, folder_name)
+    path = folder / "column_row.txt"
+    time = column_of(path, "time")
+    out = column_of(path, "v(out)")
+    # out held low from the reset conversion's start, so its first rise comes after the reset read
+    replace_column(path, "v(out)", np.where((time > 160e-9 + 630e-9) & (time < 160e-9 + 1690e-9), 0.0, out))
     with pytest.raises(measure.MeasurementError):
         measure.column_run(folder)
 
@@ -299,9 +355,45 @@ def test_trim_span_and_a_chain_too_slow_for_its_window():
     assert measure.trim_span(measure.Table("x", slow), CHAIN_VDDL) is None
 
 
+def write_chain_run(folder, row, until, vddl=f"{CHAIN_VDDL}"):
+    """The files of a chain testbench run, its rows cut at until as a halted trim run leaves them."""
+    names = ["time"] + [name for name in row if name != "time"]
+    kept = row["time"] <= until
+    data = np.column_stack([row[name][kept] for name in names])
+    text = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in values) for values in data]
+    (folder / "chain_row.txt").write_text("\n".join(text) + "\n")
+    (folder / "chain_settings.txt").write_text(f"vddl = {vddl}\n")
+
+
+def test_trim_run_reads_a_halted_run(tmp_path):
+    # tap 16 is high through the power-up and rises again 8.3 ns after the chain input
+    times = chain_taps()
+    times[15] += 0.3e-9
+    row = dict(chain_row(times))
+    row["v(tap16)"] = np.maximum(row["v(tap16)"], edge_wave(2e-9, 12e-9))
+    write_chain_run(tmp_path, row, 28.7e-9)
+    assert measure.trim_run(tmp_path) == pytest.approx(8.3, abs=1e-4)
+    with pytest.raises(measure.MeasurementError):
+        measure.chain_run(tmp_path)
+
+
+def test_trim_run_of_a_chain_slower_than_its_run(tmp_path):
+    write_chain_run(tmp_path, dict(chain_row(chain_taps())), 28.0e-9)
+    assert measure.trim_run(tmp_path) is None
+
+
 def test_chain_run_needs_its_files(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.chain_run(tmp_path)
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_run(tmp_path)
+    write_chain_run(tmp_path, dict(chain_row(chain_taps())), 60e-9, vddl="none")
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_run(tmp_path)
+    with pytest.raises(measure.MeasurementError):
+        measure.chain_run(tmp_path)
+    write_chain_run(tmp_path, dict(chain_row(chain_taps())), 60e-9)
+    (tmp_path / "chain_row.txt").write_text((tmp_path / "chain_row.txt").read_text().replace("v(tap16)", "v(tap17)"))
     with pytest.raises(measure.MeasurementError):
         measure.trim_run(tmp_path)
 

@@ -77,6 +77,30 @@ def test_search_fails_when_the_chain_never_fits():
         trim.search(lambda v: None)
 
 
+# HALTED CHAIN RUN
+
+def test_halted_stops_just_before_the_one_tran_line():
+    body = "Vin in 0 1\n.control\nsave tap16\ntran 100p 60n\nwrdata chain_row.txt v(tap16)\n.endc\n"
+    lines = trim.halted(body).split("\n")
+    assert lines[:3] == ["Vin in 0 1", ".control", "save tap16"]
+    assert lines[3] == "let tap16_high = 0.9 * vddl"
+    assert lines[4] == "stop when time gt 19.5n when v(xchain.rstop) gt $&tap16_high when v(tap16) gt $&tap16_high"
+    assert lines[5:] == ["tran 100p 60n", "wrdata chain_row.txt v(tap16)", ".endc", ""]
+
+
+@pytest.mark.parametrize("body", ["Vin in 0 1\n.control\nop\n.endc\n",
+                                  ".control\ntran 100p 30n\ntran 100p 60n\n.endc\n"])
+def test_halted_needs_exactly_one_tran_line(body):
+    with pytest.raises(trim.SimulationError):
+        trim.halted(body)
+
+
+def test_trim_runs_the_chain_testbench_itself():
+    body = trim.deck_body(trim.ROOT / "benches/chain.sp")
+    added = [line for line in trim.halted(body).split("\n") if line not in body.split("\n")]
+    assert len(added) == 2 and all(line.startswith(("let ", "stop ")) for line in added)
+
+
 # NEIGHBOUR CELLS
 
 def test_absent_names_cells_missing_from_the_netlist():

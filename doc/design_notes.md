@@ -222,12 +222,13 @@ chain, with every other block a schematic, at the corner named.
   same deck ran (106 s, 12,529 points), as did a 0.25 ns step limit (127 s) and the default chgtol
   (135 s, one code off). Every testbench that holds the chain now feeds vctrl through 1 kOhm and that
   capacitor, the DLL's output filter, which also settles within the trim's 20 ns power-up.
-- **The trim search and the chain testbench disagree at the fast corners.** At ff_hot the chain
-  testbench reads a span of 7.856 ns at the vctrl for which the trim search read 8.007 ns (CI), and
-  at the ff_hot_low and ff_hot_wcs crossings 7.80 and 7.87 ns against 7.93 and 8.00 ns. At tt and
-  ss_cold the gap is 29 and 33 ps. The two decks differ in reltol (1e-4 against 1e-3), the logic
-  buffers on q and the falling start. At reltol 1e-3 the chain testbench read 7.84 ns at ff_hot_low,
-  so most of the gap is not explained yet, and it is listed in signoff/pending.
+- **The trim search and the chain testbench disagreed at the fast corners.** At ff_hot the chain
+  testbench read a span of 7.856 ns at the vctrl for which the trim search read 8.007 ns (CI on
+  4bee025), and 29 and 33 ps apart at tt and ss_cold. The trim ran its own deck without the logic
+  buffers on q and without the falling start, at reltol 1e-3 with uic, against reltol 1e-4 without
+  uic in the chain testbench. Every trim step now runs the chain testbench itself and halts it once
+  tap 16 has risen, so at the same vctrl both read the span from one simulation, step for step (hand
+  runs of the chain testbench: 7.9796, 7.9256 and 8.0115 ns at tt, ss_cold and ff_hot, both equal).
 - **The logic was dead in the first trimmed row.** d_cosim reported 21 inputs against 0 ports,
   because $ROOT inside the included co-simulation wrapper was never substituted, and level 1024 read
   0. The trim command now writes the project's includes out in place before substituting, and a
@@ -272,3 +273,71 @@ chain, with every other block a schematic, at the corner named.
   first reference flip, 4 ns after an edge, sat on a code boundary, so its own rounding added 0 or
   1 LSB at random (0.93 LSB at tt). At 4.25 ns it sits mid-code and the edge rows read 0.40 to
   0.64 LSB.
+
+## Sign-off cost
+
+Figures in this section come from hand runs of the column testbench's deck at level 1024 on one
+machine in one session (extracted chain, other blocks schematic), from `signoff sim` runs named
+beside them, and from CPU measured on that machine while other simulations shared it, which
+inflates every figure by up to about a fifth.
+
+- **The logic's clock cost a quarter of a row's time points.** The co-simulated registers took
+  CNT_CLK through a kit buffer and an adc_bridge, and each of the 364 edges in a row cost points
+  there. They now take it as d_source events 40 ps after the analog source's mid-supply crossings,
+  written beside the deck by benches/clock.py from the deck's own Vclk line (tests/test_clock.py
+  simulates both over a row, within 1 ps). At tt and reltol 1e-4 the row kept 22,858 points in
+  151 s against 30,715 points in 281 s, with the same code and both flips within 0.1 ps.
+- **Icarus reported time reversals with the digital clock.** With the co-simulator's 1 ps output
+  delay, and still with 10 ps, an accepted step ran past a new logic output, d_cosim cut it back to
+  the output, and a failed retry there left the solver behind the co-simulator's time (`Error: time
+  reversal in Icarus Shim VPI` at the arm and read edges, 800.04, 1840.04 and 2896.04 ns). The
+  co-simulator's output delay is now 500 ps, the 0.5 ns step limit, so every output lies ahead of
+  the step that produced it. No run since has printed the message, and the trim command now fails a
+  run that prints 'XSPICE time is behind vtime'. Declaring the logic reversible instead (irreversible=0)
+  removed the messages but left the logic unarmed, because d_cosim runs Icarus only in the calls
+  that an irreversible model gets when a step is accepted.
+- **Reltol 1e-3 did not hold for the row.** With the digital clock it cut the row to 12,800 points
+  and 85 to 94 s at tt, but tap 16 moved by up to 58 ps against a reltol 1e-5 reference, and at
+  ss_cold the row stopped on 'timestep too small' at 2895.6 ns, where the comparator un-flips after
+  the signal ramp returns, with either output delay. The front-end deck of the model testbench
+  moved its tap times by 106 to 273 ps at 1e-3 and stopped at 0.64 ns on node vctrl at ss_cold.
+  Every deck that holds the chain therefore stays at gear and reltol 1e-4, the trim and chain decks
+  with their 100 ps step and the rows with the 0.5 ns step limit.
+- **Convergence of the kept setting.** Column rows at level 1024 with the vctrl of the last CI (hand
+  runs of the column deck, extracted chain), against gear at reltol 1e-5 with a 0.1 ns step limit.
+  A second reference at a 0.05 ns limit moved no event by more than 0.4 ps. The events are both
+  flips, the chain start, tap 16 and the stop in each conversion.
+
+  | Corner | Setting | Points | Analysis (s) | Largest difference (ps) | Event | Same code |
+  |---|---|---|---|---|---|---|
+  | tt | reltol 1e-3, 0.5 ns | 12,767 | 93 | 58.1 | tap 16, reset | yes |
+  | tt | reltol 3e-4, 0.5 ns | 17,255 | 119 | 33.7 | tap 16, reset | yes |
+  | tt | reltol 1e-4, 0.5 ns (kept) | 22,858 | 151 | 11.5 | tap 16, signal | yes |
+  | tt | reltol 5e-5, 0.5 ns | 27,924 | 204 | 4.9 | signal flip | yes |
+  | ss_cold | reltol 1e-3, 0.5 ns | | | | stopped at 2895.6 ns | |
+  | ss_cold | reltol 1e-4, 0.5 ns (kept) | 23,147 | 201 | 3.2 | tap 16, signal | yes |
+
+  At tt the kept setting puts tap 16 11.4 and 11.5 ps early in both conversions, 1.5 ps over the
+  10 ps that the setting was to meet. Every flip, start and stop lies within 4.4 ps, and the code is
+  the same. Reltol 5e-5 meets it, at 35 % more CPU a row, and its mismatch samples and crossings were
+  not run, so 1e-4 is kept and the miss is listed in signoff/pending.
+- **The halted trim stopped before the start at the slow-hot crossing.** At ss models with 2.97 and
+  1.08 V and 85 C the first guess of vctrl leaves tap 16 high from the power-up past 19.5 ns, so the
+  halt fired before the chain input rose and the trim failed (chain and edge testbenches, make
+  crossings). The halt now also waits for the chain input, and such a step reads as too slow, as the
+  search expects (hand run of the chain testbench at ss_hot: vctrl 0.740 V, 7.992 ns).
+- **The trim costs more at the one setting.** The chain testbench at reltol 1e-4 with its 18 logic
+  buffers makes each of the five steps dearer than the old reltol 1e-3 deck, about 48 s a search on
+  a loaded machine against about 20 s. Half of each step is still the 20 ns power-up, which the
+  chain needs at ss_cold (its last stage settles at 13.75 ns), and the operating point at full
+  supply fails at ss_cold under gmin and source stepping. It is listed in signoff/pending.
+- **The arm window search spent three of its ten runs far above every window.** It began at
+  3.78 ns, halfway along 50 ps to 7.5 ns. Its first run now aims at the fourth halving point
+  (516 ps) and the search stops once both brackets are under 8 ps, at most 11 runs. At tt and
+  ss_cold it finds the same brackets in 7 runs, which cut the model testbench's block runs from 330
+  to 247 s and from 358 to 265 s (signoff sim model on this machine).
+- **A level beyond the input range stopped the column testbench.** At levels 1990 and 2040 at tt
+  the signal ramp returned before the comparator flipped, and the arithmetic stopped on 'out in the
+  signal conversion never rises through 1.65'. Such a row now reads as the logic reports it
+  (over_range 1, dout 2047 - D_rst) and prints signal_flip = 0 and signal_stop = 0 in place of the
+  signal conversion's figures (level 2000 at tt: over_range 1, code 1941, d_rst 106).
