@@ -121,13 +121,22 @@ def worst_by_edge(samples):
     return worst
 
 
+def netlist_words(folder):
+    """signoff keeps a drawn cell's extracted netlist as CELL.spice beside the schematics' CELL.schematic.spice."""
+    drawn = sorted(path.name[:-len(".spice")] for path in pathlib.Path(folder).glob("**/netlists/*.spice")
+                   if not path.name.endswith(".schematic.spice"))
+    if not drawn:
+        return "the schematic netlists (estimated wire loads, no extraction)"
+    return f"the extracted netlist of {', '.join(sorted(set(drawn)))} (capacitance only) and the other blocks' schematics"
+
+
 def mismatch_record(folder):
     logs = sorted(pathlib.Path(folder).glob("**/spec/edge/*/command.log"), key=lambda log: order(log.parent.name))
     if not logs:
         raise SystemExit(f"edge_record: no edge runs under {folder}")
     out = ["# Edge codes under mismatch", "",
            f"Made by `make edge-mismatch` on revision {revision()}: `signoff sim signoff/column_adc.toml edge "
-           f"--corner tt --samples 24`, schematic netlist (estimated wire loads, no extraction). vctrl is searched on "
+           f"--corner tt --samples 24`, on {netlist_words(folder)}. vctrl is searched on "
            "the nominal chain and the row runs on each sample.", "",
            "| Sample | vctrl (V) | Error, CNT_CLK edge (LSB) | Error, CNT_CLKb edge (LSB) | Ahead of CNT_CLK (ps) "
            "| Ahead of CNT_CLKb (ps) | Row CPU (s) |", "|---|---|---|---|---|---|---|"]
