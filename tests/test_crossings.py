@@ -61,3 +61,33 @@ def test_netlists_of_schematics_alone(tmp_path):
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists/comparator.schematic.spice").write_text("")
     assert crossings.netlists([tmp_path]) == "the schematic netlists"
+
+
+def command_log(folder, bench, where, text):
+    path = folder / "spec" / bench / where / "command.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_command_values_read_each_run_and_list_the_failed(tmp_path):
+    command_log(tmp_path, "chain", "ff_cold", "vctrl_v = 0.55\ninl_ps = 16.8\nspan_ns = 7.99\n")
+    command_log(tmp_path, "chain", "ff_hot_low", "inl_ps = 18.5\n")
+    command_log(tmp_path, "edge", "ff_hot_low_temp_85", "code_error_lsb = 0.402\ncode_error_lsb = 0.598\n")
+    command_log(tmp_path, "chain", "ss_hot", "error: the chain input never rises\n")
+    found, failed = crossings.command_values(tmp_path, ["ss_hot", "ff_cold", "ff_hot_low", "ff_hot"])
+    assert ("chain_inl", "ff_cold", "ff_cold", 16.8, "") in found
+    assert ("edge_codes", "ff_hot_low", "ff_hot_low_temp_85", 0.598, "") in found
+    assert [record for record in found if record[0] == "edge_codes"] == [
+        ("edge_codes", "ff_hot_low", "ff_hot_low_temp_85", 0.402, ""),
+        ("edge_codes", "ff_hot_low", "ff_hot_low_temp_85", 0.598, "")]
+    assert failed == ["chain ss_hot"]
+    assert crossings.worst([record[3] for record in found if record[0] == "edge_codes"], None, 1) == 0.598
+
+
+def test_command_values_of_an_unknown_crossing_or_garbled_value_fail(tmp_path):
+    command_log(tmp_path, "chain", "tt", "inl_ps = 16.8\n")
+    with pytest.raises(SystemExit):
+        crossings.command_values(tmp_path, ["ss_hot"])
+    command_log(tmp_path, "chain", "ss_hot", "inl_ps = lots\n")
+    with pytest.raises(SystemExit):
+        crossings.command_values(tmp_path, ["ss_hot", "tt"])

@@ -1,5 +1,6 @@
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -37,6 +38,43 @@ def values(folder):
     if not found:
         raise SystemExit(f"no values in {path}")
     return found
+
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def figures_of_rows(path=LIMITS):
+    """Row name by its figure, for the rows of every corner."""
+    return {spec["figure"]: spec["name"] for spec in tomllib.loads(pathlib.Path(path).read_text())["spec"]
+            if "corners" not in spec}
+
+
+def command_values(folder, corners, path=LIMITS):
+    """The values that command benches printed in each run, as (row, corner, where, value, netlist), and
+    the runs that failed. signoff leaves a row out of values.csv when any of its runs failed, so the
+    runs that did give a value are read here."""
+    rows = figures_of_rows(path)
+    found, failed = [], []
+    for log in sorted(pathlib.Path(folder).glob("spec/*/*/command.log")):
+        bench, where = log.parent.parent.name, log.parent.name
+        matches = [corner for corner in corners if where == corner or where.startswith(corner + "_")]
+        if not matches:
+            raise SystemExit(f"{log} belongs to no crossing")
+        corner = max(matches, key=len)
+        text = log.read_text()
+        if re.search(r"^error:", text, flags=re.MULTILINE):
+            failed.append(f"{bench} {where}")
+            continue
+        for line in text.splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if not match or f"{bench}.{match[1]}" not in rows:
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise SystemExit(f"unreadable value in {log}: {line.strip()}")
+            found.append((rows[f"{bench}.{match[1]}"], corner, where, value, ""))
+    return found, failed
 
 
 def worst(samples, low, high):
@@ -82,8 +120,12 @@ def netlists(folders):
 def main(argv):
     if len(argv) < 3:
         sys.exit("usage: crossings.py OUTPUT RUN_FOLDER...")
-    records = [record for folder in argv[2:] for record in values(folder)]
     corners = [corner["name"] for corner in tomllib.loads(CROSSINGS.read_text())["corner"]]
+    records, failed = [record for folder in argv[2:] for record in values(folder)], []
+    for folder in argv[2:]:
+        found, lost = command_values(folder, corners)
+        records += found
+        failed += lost
     text = "\n\n".join([
         "# Corner crossings",
         "The column's blocks at the crossings that the specification's ranges allow, beyond the three "
@@ -95,7 +137,7 @@ def main(argv):
         table(records, limits(), corners),
         f"Made by `make crossings` on revision {revision()}, from `signoff sim studies/crossings.toml` "
         f"on {netlists(argv[2:])}. The column testbench runs levels 48 and 1840 only.",
-    ])
+    ] + ([f"Runs that failed and gave no value: {', '.join(failed)}."] if failed else []))
     pathlib.Path(argv[1]).write_text(text + "\n")
 
 
