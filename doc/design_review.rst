@@ -5,7 +5,9 @@ The plan of the column was reviewed before any circuit was drawn, by reading and
 Each finding below came with a failing case, and the plan was changed before design work started.
 No limit of the specification was eased. A second reading of the plan later added the cases S1 and S2.
 The review of the first landing added D1 to D5, and a review of the plan's additions added P1 to P5
-(P3 is D5).
+(P3 is D5). The review of the second landing added D6 to D8 (D9 and D10 belong to the comparator's
+redesign), and a review of the plan's section on work beyond the specification added Q1 and Q2 (Q3
+and Q4 belong to the fast row).
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +157,50 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
      - The budget counts the reset position, and the model testbench prints SNDR at the block
        runs' reset position and the lowest over eight positions.
      - model testbench at every corner, printing sndr_db and sndr_worst_reset_db: 62.4 and 62.1 dB at tt, 62.2 and 62.2 dB at ss_cold, 61.2 and 61.1 dB at ff_hot (CI on 4bee025, model)
+   * - D6
+     - A column row kept 30,715 time points at tt and took 250 to 320 s of CPU, and CI held about 100
+       such rows (77 minutes on 8 cores), about five hours on two cores.
+     - CI cannot land on a two-core machine
+     - The co-simulated logic takes CNT_CLK as d_source events 40 ps after the analog source's
+       mid-supply crossings, written from the deck's own clock line, with a 500 ps output delay that
+       keeps Icarus from a time reversal. Reltol 1e-3 stopped rows at ss_cold and moved tap 16 by up
+       to 58 ps, so every deck that holds the chain stays at reltol 1e-4. The arm window search
+       starts at 516 ps and stops under 8 ps.
+     - tests/test_clock.py (digital edges within 1 ps of the analog source over a row); the README's
+       CPU table (CI on a046e62: 22,100 to 23,900 points and 146 to 289 s of
+       analysis a row, 4,435 s on 8 cores); design notes, Sign-off cost; row_cpu_budget and ci_time in signoff/pending
+   * - D7
+     - No document stated the input range, and a level above 2047 - D_rst (1990 and 2040 at tt)
+       stopped the column testbench, because the ramp returned before the comparator flipped.
+     - a user cannot know where the code space ends
+     - The README and datasheet give the range at each corner from the rows' D_rst, and what dout and
+       over_range read beyond it. The column testbench reads such a row as the logic reports it.
+     - project row input_over_range, column testbench at level 2000 at tt (over_range 1, dout
+       1941, CI on a046e62);
+       tests/test_measure.py over-range case
+   * - D8
+     - The trim search and the chain testbench read spans up to 151 ps apart at the same vctrl
+       (ff_hot), from different loads, initial conditions and tolerances.
+     - erodes the edge and staircase margins
+     - Every trim step runs the chain testbench itself, halted once tap 16 has risen, so both read
+       one simulation.
+     - chain testbench printing trim_span_ns beside span_ns at every corner (7.996, 7.972 and 8.001 ns at
+       tt, ss_cold and ff_hot, equal in both, CI on a046e62)
+   * - Q1
+     - Two cores for 120 minutes give 240 CPU-minutes, against about 616 core-minutes of the last CI.
+     - CI cannot land on a two-core machine
+     - The sign-off's CPU is summed from each bench run's own figure (bench_cpu_s, or ngspice's
+       analysis time for a plain deck) by tools/ci_cpu.py, which CI prints, with a two-core estimate.
+       What stays over keeps ci_time in signoff/pending with its figure, and no row left CI.
+     - the README's CPU table from the final CI's log: 30,535 s of CPU, a two-core estimate
+       of 15,274 s, over the 120 minutes, so ci_time stays in signoff/pending
+   * - Q2
+     - At reltol 1e-3 CI once stopped spread samples 5 and 20, and a convergence study on one nominal
+       row cannot show a stop in 2 of 24 samples.
+     - a stopped sample fails mismatch_spread and the crossing rows
+     - A setting is accepted only where the whole spread draw, the edge testbench's 24 samples and
+       every crossing run, and each event lies within 10 ps of a tighter reference.
+     - spread testbench with 24 samples at reltol 1e-4 and the digital clock (every sample ran,
+       5, 16, 20 and 23 included, 0.417 LSB sigma); make edge-mismatch (24 of 24 ran, sample 19
+       included, worst 0.598 LSB); make crossings (every row met, doc/crossings.md); convergence
+       table in the design notes (tap 16 11.5 ps from the reference at tt, listed in signoff/pending)

@@ -25,58 +25,95 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 ## Results
 
 The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
-`signoff/delay_chain.toml` that the clean-clone CI ran on revision 4bee025, with an empty HOME. Both
+`signoff/delay_chain.toml` that the clean-clone CI ran on revision a046e62, with an empty HOME. Both
 configurations end in SIGNOFF PASS, every planted fault is caught (auto-zero, model, logic and
-layout), and the items left in `signoff/pending` are the plan's missed budgets and the SNDR stretch
-goal. The delay chain is its extracted layout (capacitance only), and every other block is a
+layout), and the items left in `signoff/pending` are the plan's missed budgets, the sign-off's CPU
+and the SNDR stretch goal. The delay chain is its extracted layout (capacitance only), and every other block is a
 schematic with junction areas and estimated wire loads. SNDR, ENOB, SFDR, INL and DNL are the
 error model's, fed by block runs at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
 | Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
-| Analog power of the column, averaged over a row | at most 80 uW | 59.3 to 60.5 | (44.9) | (74.9) | column |
+| Analog power of the column, averaged over a row | at most 80 uW | 59.3 to 60.4 | (44.1 to 45.9) | (74.4 to 75.0) | column |
 | Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 66.8 | 52.6 | 50.7 | autozero |
-| Code error, flip 50 ps before a clock edge, extracted chain | at most 1 LSB | 0.40 | 0.40 | 0.40 | edge |
-| Chain integral error over 8 ns, extracted | at most 250 ps | 24.0 | 26.5 | 15.6 | chain |
-| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.41 | | | spread |
+| Code error, flip 50 ps before a clock edge, extracted chain | at most 1 LSB | 0.60 | 0.40 | 0.40 | edge |
+| Chain integral error over 8 ns, extracted | at most 250 ps | 23.7 | 26.9 | 14.7 | chain |
+| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.42 | | | spread |
 | Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
 | Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
-| Model against transistors, 16-level staircase | at most 1 LSB | 1 | 1 | 1 | staircase |
-| SNDR, 2.064 kHz full-scale tone, 4096 rows (model) | at least 60 dB | 62.4 | 62.2 | 61.2 | model |
-| SNDR at the worst of eight reset positions (model) | | 62.1 | 62.2 | 61.1 | model |
+| Model against transistors, 16-level staircase | at most 1 LSB | 0 | 1 | 1 | staircase |
+| SNDR, 2.064 kHz full-scale tone, 4096 rows (model) | at least 60 dB | 62.5 | 62.1 | 61.1 | model |
+| SNDR at the worst of eight reset positions (model) | | 62.1 | 62.1 | 61.1 | model |
 | Logic testbench failures (59 cases) / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
-| Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.247 / 0.178 | | | flow |
+| Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.254 / 0.179 | | | flow |
+| Level 2000 read as over-range (project row) | over_range at least 1 | 1 | | | column |
 | Routing violations of the logic | 0 | 0 | | | flow |
 
 The specification states the power at tt alone, and the other corners are given in parentheses. The
 crossings that once stopped a row or missed it are kept as rows at one corner each: the column at ss
 models with 2.97 and 1.08 V and 85 C (0 and 1 LSB), the column at ff models with 3.63 and 1.32 V and
--40 C (0 LSB), and the edge testbench at the slow-hot crossing (0.60 LSB). The drawn chain's
-configuration passes DRC and LVS, and its layout fault is caught by LVS. The staircase's two codes
-differ by one LSB at 2, 2 and 4 of the 16 levels at tt, ss_cold and ff_hot, in both directions. The
-model reads ENOB 10.07, 10.04 and 9.88 and SFDR 81.5, 76.2 and 79.7 dB, and the SNDR stretch goal
-of 63 dB is missed. The logic through the stock flow takes 8,132 um2 of standard cells.
+-40 C (0 LSB), and the edge testbench at the slow-hot crossing (0.40 LSB). The drawn chain's
+configuration passes DRC and LVS, and its layout fault is caught by LVS. The model reads ENOB 10.09,
+10.03 and 9.86 and SFDR 80.3, 75.9 and 80.9 dB, and the SNDR stretch goal of 63 dB is missed.
 
-Every row that holds the chain runs at the vctrl that the trim search finds at its corner: 0.626 V
-at tt, 0.710 V at ss_cold and 0.592 V at ff_hot. The model testbench reads the arm window as 207 to
-210 ps at tt, 315 to 316 ps at ss_cold and 148 to 152 ps at ff_hot, and delta as 109 to 120, 153 to
-162 and 81 to 87 ps.
+Every row that holds the chain runs at the vctrl that the trim search finds at its corner: 0.625 V
+at tt, 0.710 V at ss_cold and 0.588 V at ff_hot, where the chain testbench reads spans of 7.996,
+7.972 and 8.001 ns, the same as the search. The model testbench reads the arm window as 207 to
+210 ps at tt, 316 ps at ss_cold and 148 to 151 ps at ff_hot, and delta as 108 to 120, 153 to 162
+and 81 to 87 ps.
+
+### Input range
+
+Both conversions of a row share one window of 2048 LSB, and the signal conversion's code is the
+level plus the reset conversion's own code D_rst. The input range is therefore 0 to 2047 - D_rst.
+The column testbench's D_rst in CI reads 105 to 106 LSB at tt, 119 to 120 at ss_cold and 100 to 101
+at ff_hot, so the range ends at 1941, 1927 and 1946 LSB. Above it the ramp returns before the
+comparator flips, the signal conversion has no stop, and the column sets over_range with dout
+reading 2047 - D_rst (1941 at tt for level 2000).
 
 Outside CI, each on the revision its record names:
 
 | Run | Result | Record |
 |---|---|---|
-| `make crossings`, five crossings of process, supplies, temperature and passives | every row met, column code errors 0 to 1 LSB (column rows at reltol 1e-3 with chgtol, since replaced) | doc/crossings.md |
+| `make crossings`, five crossings of process, supplies, temperature and passives | every row met, column code errors 0 to 1 LSB; six runs at the slow-hot crossing failed before the trim's halt was mended and ran after it | doc/crossings.md |
 | `make mismatch`, 100 samples of the spread testbench at tt | 0.502 LSB sigma | doc/records/mismatch_spread.md |
 | `make chain-mismatch`, 100 samples of the chain at tt, at the nominal chain's vctrl | integral error 51 ps mean, 127 ps worst; span sigma 56 ps | doc/records/chain_mismatch.md |
 | `make edge-sweep`, the flip across each edge in 50 ps steps (schematic chain) | every code within 0.60 LSB; arm window 148 to 316 ps, delta 52 to 129 ps | doc/records/edge_sweep.md |
-| `make edge-mismatch`, 24 samples at tt (schematic chain) | 23 samples within 0.60 LSB, sample 19 stopped on 'timestep too small' | doc/records/edge_mismatch.md |
+| `make edge-mismatch`, 24 samples at tt (extracted chain) | every sample ran, sample 19 included, all within 0.60 LSB | doc/records/edge_mismatch.md |
 
-One column row takes 223 to 300 s of ngspice analysis over the corners (about 30,000 time points
-at reltol 1e-4), the staircase's own block runs 55 s on average, and the model testbench's block
-runs 282 to 304 s. The whole CI run took 77 minutes on 8 cores (4,597 s), against the 30 minutes
-that CI aims at, because it holds 96 column rows.
+### Sign-off cost
+
+The CI on a046e62 took 4,435 s (74 minutes) on 8 cores, against 4,597 s for the CI before the logic's
+clock moved to digital events. `make test` prints the CPU of every bench run from the runs' own
+figures (`tools/ci_cpu.py`): a command testbench's bench_cpu_s, which counts its trim and every block
+run, and a plain deck's ngspice analysis time. The figures below are that CI's, with all 8 cores
+loaded, which makes a run slower than it is alone.
+
+| Configuration | Part | Testbench | Runs | CPU a run (s) | Lowest to highest (s) | CPU (s) |
+|---|---|---|---|---|---|---|
+| column_adc | rows | staircase | 48 | 314.9 | 273.5 to 373.4 | 15,115 |
+| column_adc | rows | spread | 24 | 248.7 | 214.0 to 276.9 | 5,969 |
+| column_adc | rows | column | 21 | 236.8 | 192.4 to 299.7 | 4,972 |
+| column_adc | rows | edge | 4 | 318.5 | 288.6 to 346.0 | 1,274 |
+| column_adc | rows | model | 3 | 396.0 | 373.4 to 409.6 | 1,188 |
+| column_adc | fault opa1_pair_tenth | model | 3 | 280.5 | 267.6 to 289.6 | 841 |
+| column_adc | rows | flow | 1 | 758.3 | | 758 |
+| column_adc | rows | chain | 3 | 69.0 | 61.9 to 74.5 | 207 |
+| delay_chain | rows | chain | 3 | 63.1 | 59.9 to 66.9 | 189 |
+| column_adc | rows and faults | autozero, stability, noise, logic | 17 | | 0.0 to 3.9 | 21 |
+
+The bench runs sum to 30,535 s of CPU, and the checks that run alone (DRC, LVS, extraction, lock)
+took 6 s, so the two-core estimate is 30,535 / 2 + 6 = 15,274 s, 4.2 hours against the 120 minutes
+that a two-core machine allows. `ci_time` stays in `signoff/pending` with these figures.
+
+One column row now keeps 22,100 to 23,900 time points and takes 146 to 289 s of ngspice analysis over
+the corners, against 30,715 points and 223 to 300 s before, because the co-simulated registers take
+CNT_CLK as digital events instead of through a bridge at each of its 364 edges. Tighter than that the
+row did not go: reltol 1e-3 stopped rows at ss_cold and moved tap 16 by up to 58 ps, so every deck
+that holds the chain stays at reltol 1e-4 (design notes, Sign-off cost). The trim search, which now
+runs the chain testbench itself so that both read one span, takes about 50 s of that CPU, and the
+staircase's 48 rows take half of the sign-off.
 
 ## Using it
 
@@ -87,7 +124,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which
 | Command | What it does |
 |---|---|
 | `make` | builds the logic and the chain's layout, and converts one row at each level of the column testbench at tt |
-| `make test` | what CI runs: the project's pytest cases, then `signoff run` on `signoff/column_adc.toml` and `signoff/delay_chain.toml`, then the open items |
+| `make test` | what CI runs: the project's pytest cases, then `signoff run` on `signoff/column_adc.toml` and `signoff/delay_chain.toml`, then the CPU of every bench run and the open items |
 | `make sim BENCH=chain CORNER=ss_cold` | one testbench at one corner |
 | `make layout` | draws the delay chain into build/layout/delay_chain.gds (`make layout-png` renders doc/delay_chain_layout.png) |
 | `make crossings` | the short testbenches and the column at levels 48 and 1840 at the crossings of the supply, temperature and passive ranges, recorded in doc/crossings.md |
@@ -116,7 +153,7 @@ and `signoff`. `.ci/run` installs the Python packages and checks that the rest i
 | tap_latches | cells/tap_latches.sp | sg13_lv, rppd | tap16 ... tap1 start arm tdc_rst cnt_clk cnt_clkb q16 ... q1 qa qb vddl vssa |
 | column | cells/column.sp | the five cells above | ramp pix vcm_ref az1 az1b az2 az2b ibias vctrl cnt_clk cnt_clkb arm tdc_rst q16 ... q1 qa qb out start vdda vddl vssa |
 | column_logic | rtl/column_logic.sv | SystemVerilog | cnt_clk rst_n row_sync qa qb q[16:1] tdc_rst arm dout[10:0] valid flag over_range |
-| column_logic_cosim | sim/column_logic_cosim.sp | kit buffers, XSPICE bridges, d_cosim | cnt_clk row_sync rst_n qa qb q16 ... q1 tdc_rst arm d10 ... d0 valid flag over_range vddd vssd |
+| column_logic_cosim | sim/column_logic_cosim.sp | kit buffers, XSPICE bridges, a d_source clock, d_cosim | cnt_clk row_sync rst_n qa qb q16 ... q1 tdc_rst arm d10 ... d0 valid flag over_range vddd vssd |
 | error model | model/column_model.py | Python | block parameters from benches/model.py |
 
 The delay chain is drawn by `layout/delay_chain.py` (gdstk) as a strip 8.0 um wide and 96.2 um tall
@@ -130,14 +167,18 @@ along the 16 latches. Every testbench that holds the chain simulates its extract
 ![Delay chain layout, bottom at the left](doc/delay_chain_layout.png)
 
 Against the plan's port list, the column logic has an active-low asynchronous reset (rst_n), and
-`column.sp` brings out `out` and `start` for the testbenches. Every logic input enters its bridge
-through an sg13g2_buf_1, and tdc_rst and arm leave through one, so each analog block drives a real
-load.
+`column.sp` brings out `out` and `start` for the testbenches. Every logic input but CNT_CLK enters its
+bridge through an sg13g2_buf_1, and tdc_rst and arm leave through one, so each analog block drives a
+real load. The co-simulated registers take CNT_CLK as d_source events 40 ps after the analog clock
+source's mid-supply crossings, which `benches/clock.py` writes beside each deck from the deck's own
+clock line, while the analog CNT_CLK and CNT_CLKb drive the stop generator through 100 Ohm. The
+logic's outputs follow their clock edge by 500 ps, about a routed clock tree and flip-flop.
 
 The bench supplies the ramp, the pixel, both clocks, row_sync, az1 and az2 (with their complements),
 ibias (0.5 uA from vdda, counted in the column power) and vctrl. vctrl comes through 1 kOhm and a
-0.6 pF MIM capacitor, as from the later DLL's output filter, at the value that a five-step search on
-the nominal chain with its latch load finds at the corner being run (`benches/trim.py`). A mismatch
+0.6 pF MIM capacitor, as from the later DLL's output filter, at the value that a five-step search finds at the corner being run (`benches/trim.py`). Each step
+runs the chain testbench itself on the nominal devices, halted once tap 16 has risen, so the search
+and the chain testbench read the span from the same simulation. A mismatch
 sample keeps the nominal chain's vctrl, as the shared DLL will. The column testbench drives the ramp
 and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges. The
 ramp and pixel driver impedances must match, as the design notes explain under Comparator.
@@ -150,7 +191,7 @@ ramp and pixel driver impedances must match, as the design notes explain under C
 | autozero | benches/autozero.sp | sampler and comparator from the previous row's flipped state | settle_error_uv, hysteresis_uv |
 | stability | benches/stability.sp | each auto-zero loop opened at its switch, Middlebrook injections | phase_margin_deg |
 | noise | benches/noise.sp | sampler and comparator at the trip point, .noise | input_noise_uv |
-| chain | benches/chain.sp through benches/trim.py | down-shifter, chain and latch load at the trimmed vctrl | inl_ps, span_ns |
+| chain | benches/chain.sp through benches/trim.py | down-shifter, chain, latch load and the logic's input buffers at the trimmed vctrl | inl_ps, span_ns, trim_span_ns |
 | edge | benches/edge.py | down-shifter, chain, latches and logic, flips 50 ps before each clock | code_error_lsb |
 | model | benches/model.py | trim, front-end runs of the column at three levels, stop generator runs, .noise, then the model over 4096 rows | sndr_db, sndr_worst_reset_db, enob, sfdr_db, inl_lsb, dnl_lsb |
 | staircase | benches/staircase.py | the column row beside the noiseless model from its own block runs | agreement_lsb |

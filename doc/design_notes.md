@@ -261,8 +261,9 @@ chain, with every other block a schematic, at the corner named.
   limit or reltol 1e-4 holds the latch. The timing deck runs with 100 ps steps, and the edge and
   column rows with 0.5 ns.
 - **One edge mismatch sample stopped on 'timestep too small'** (sample 19 of 24 at tt, 809 ns,
-  10 kOhm vctrl and 1 ns steps). It ran at reltol 1e-4 by hand. The run has not been repeated with
-  the vctrl filter and the 0.5 ns step limit, and it stays a listed miss in the record.
+  10 kOhm vctrl and 1 ns steps). With the vctrl filter, the 0.5 ns step limit, reltol 1e-4 and the
+  digital logic clock, every one of the 24 samples ran, sample 19 at 0.596 and 0.598 LSB (make
+  edge-mismatch, doc/records/edge_mismatch.md).
 - **The arm window reads 148 to 316 ps** (ff_hot to ss_cold, schematic chain, make edge-sweep),
   just outside the plan's 150 to 300 ps. The sweep keeps every code within 0.60 LSB across each
   edge, and a + delta stays under one stage, so the circuit was not changed.
@@ -325,7 +326,9 @@ inflates every figure by up to about a fifth.
   1.08 V and 85 C the first guess of vctrl leaves tap 16 high from the power-up past 19.5 ns, so the
   halt fired before the chain input rose and the trim failed (chain and edge testbenches, make
   crossings). The halt now also waits for the chain input, and such a step reads as too slow, as the
-  search expects (hand run of the chain testbench at ss_hot: vctrl 0.740 V, 7.992 ns).
+  search expects (hand run of the chain testbench at ss_hot: vctrl 0.740 V, 7.992 ns). The crossings
+  record lists the runs that failed before the mend. The same conditions ran after it as the column
+  rows at ss_hot and 85 C (0 and 1 LSB) and the edge testbench at ss_hot and ss_cold_bcs.
 - **The trim costs more at the one setting.** The chain testbench at reltol 1e-4 with its 18 logic
   buffers makes each of the five steps dearer than the old reltol 1e-3 deck, about 48 s a search on
   a loaded machine against about 20 s. Half of each step is still the 20 ns power-up, which the
