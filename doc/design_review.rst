@@ -175,8 +175,8 @@ and Q4 belong to the fast row).
      - a user cannot know where the code space ends
      - The README and datasheet give the range at each corner from the rows' D_rst, and what dout and
        over_range read beyond it. The column testbench reads such a row as the logic reports it.
-     - project row input_over_range, column testbench at level 2000 at tt (over_range 1, dout
-       1941, CI on a046e62);
+     - project row input_over_range, column testbench at level 2000 at tt (over_range 1 in CI on
+       a046e62, dout 1941 in a hand run);
        tests/test_measure.py over-range case
    * - D8
      - The trim search and the chain testbench read spans up to 151 ps apart at the same vctrl

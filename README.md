@@ -70,7 +70,8 @@ level plus the reset conversion's own code D_rst. The input range is therefore 0
 The column testbench's D_rst in CI reads 105 to 106 LSB at tt, 119 to 120 at ss_cold and 100 to 101
 at ff_hot, so the range ends at 1941, 1927 and 1946 LSB. Above it the ramp returns before the
 comparator flips, the signal conversion has no stop, and the column sets over_range with dout
-reading 2047 - D_rst (1941 at tt for level 2000).
+reading 2047 - D_rst. The project row input_over_range runs the column testbench at level 2000 at
+tt, which reads over_range 1 in CI (dout 1941 in a hand run), for one more row of about 240 s of CPU.
 
 Outside CI, each on the revision its record names:
 

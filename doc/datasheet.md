@@ -85,7 +85,8 @@ and narrows at the slow corner. The figures below are the column testbench's D_r
 
 Above the range the ramp returns before the comparator flips, and the signal conversion has no stop.
 The logic then takes 2047 as the signal code and sets over_range, so dout reads 2047 - D_rst. The
-column testbench at level 2000 at tt reads over_range 1 and dout 1941 (project row input_over_range).
+column testbench at level 2000 at tt reads over_range 1 (project row input_over_range, CI on a046e62)
+and dout 1941 (hand run of the same testbench).
 
 ## Results
 
