@@ -180,10 +180,11 @@ def test_column_stop_just_past_an_edge_belongs_to_it(tmp_path):
     assert found["d_sig"] == [pytest.approx(1088 - 9)]
 
 
-def test_column_without_a_flip_fails(tmp_path):
-    folder = case(tmp_path, "column")
+@pytest.mark.parametrize("folder_name, vector", [("column", "v(out)"), ("column_over_range", "v(qa)")])
+def test_column_without_a_reset_flip_or_stop_fails(tmp_path, folder_name, vector):
+    folder = case(tmp_path, folder_name)
     path = folder / "column_row.txt"
-    replace_column(path, "v(out)", np.zeros(len(column_of(path, "time"))))
+    replace_column(path, vector, np.zeros(len(column_of(path, "time"))))
     with pytest.raises(measure.MeasurementError):
         measure.column_run(folder)
 
@@ -229,14 +230,6 @@ def test_column_flip_and_stop_after_the_read_edge_are_not_taken(tmp_path):
     found = figures(measure.column_run(folder))
     assert found["signal_flip"] == [0] and found["signal_stop"] == [0]
     assert "trip_delay_sig_ns" not in found and "d_sig" not in found
-
-
-def test_column_reset_without_a_stop_fails(tmp_path):
-    folder = case(tmp_path, "column_over_range")
-    path = folder / "column_row.txt"
-    replace_column(path, "v(qa)", np.zeros(len(column_of(path, "time"))))
-    with pytest.raises(measure.MeasurementError):
-        measure.column_run(folder)
 
 
 @pytest.mark.parametrize("folder_name", ["column", "column_over_range"])
