@@ -2,13 +2,13 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import simulation  # noqa: E402
 import trim  # noqa: E402
 
-ROOT = trim.ROOT
+ROOT = simulation.ROOT
 
 PERIOD = 16e-9  # CNT_CLK
 HALF = 8e-9
@@ -81,11 +81,11 @@ def conversions(log):
     for line in CONVERSION_LINE.findall(log):
         values = line.split()
         if len(values) != len(CONVERSION_FIELDS):
-            raise trim.SimulationError(f"garbled conversion line: {line}")
+            raise simulation.SimulationError(f"garbled conversion line: {line}")
         try:
             found.append(dict(zip(CONVERSION_FIELDS, (float(value) for value in values))))
         except ValueError:
-            raise trim.SimulationError(f"garbled conversion line: {line}") from None
+            raise simulation.SimulationError(f"garbled conversion line: {line}") from None
     return found
 
 
@@ -99,10 +99,10 @@ def code(start_edge, qa, qb, ones, t_qa, t_qb):
     if not rose:
         return None
     if any(time < 0 for time, _ in rose):
-        raise trim.SimulationError("a flip-flop is set but its rise was not measured")
+        raise simulation.SimulationError("a flip-flop is set but its rise was not measured")
     t_stop, half = min(rose)
     if t_stop <= start_edge:
-        raise trim.SimulationError("the stop came before the conversion started")
+        raise simulation.SimulationError("the stop came before the conversion started")
     count = math.floor((t_stop - start_edge) / PERIOD)
     return 32 * count + 16 * half - int(ones)
 
@@ -122,7 +122,7 @@ def reading(conversion, target):
     start_edge = base + START_OFFSET
     for name in ("t_start", "t_rstop", TARGET_FIELDS[target]):
         if conversion[name] < 0:
-            raise trim.SimulationError(f"conversion {int(conversion['index'])} has no {name}")
+            raise simulation.SimulationError(f"conversion {int(conversion['index'])} has no {name}")
     codeword = code(start_edge, conversion["qa"] > 0.5, conversion["qb"] > 0.5, conversion["ones"],
                     conversion["t_qa"], conversion["t_qb"])
     found = {"code": codeword, "lead": conversion[TARGET_FIELDS[target]] - conversion["t_start"],
@@ -151,15 +151,11 @@ def bracket(tried, lower=WINDOW_RANGE[0], upper=WINDOW_RANGE[1]):
     low = max(missed, default=lower)
     high = min(caught, default=upper)
     if low >= high:
-        raise trim.SimulationError("a flip was caught ahead of a longer lead that was not")
+        raise simulation.SimulationError("a flip was caught ahead of a longer lead that was not")
     return low, high
 
 
 # RUNS
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def timing_run(folder, name, header, netlist, vctrl, vdd, flips):
@@ -169,12 +165,12 @@ def timing_run(folder, name, header, netlist, vctrl, vdd, flips):
     falls = list(base_times)
     end = FIRST_BASE + CONVERSION * len(flips)
     source = comparator_source(vdd, rises, falls, end)
-    body = source + "\n" + trim.deck_body(ROOT / "benches/edge_timing.sp")
-    deck = trim.assemble("Short conversions of the TDC", header, netlist, body,
+    body = source + "\n" + simulation.deck_body(ROOT / "benches/edge_timing.sp")
+    deck = simulation.assemble("Short conversions of the TDC", header, netlist, body,
                          {"vctrl_set": f"{vctrl:.6f}", "count": len(flips)})
-    found = conversions(trim.simulate(folder, name, deck))
+    found = conversions(simulation.simulate(folder, name, deck))
     if len(found) != len(flips):
-        raise trim.SimulationError(f"{name} read {len(found)} conversions of {len(flips)}")
+        raise simulation.SimulationError(f"{name} read {len(found)} conversions of {len(flips)}")
     return [reading(conversion, target) for conversion, (target, _) in zip(found, flips)]
 
 
@@ -188,7 +184,7 @@ def placement(folder, header, netlist, vctrl, vdd):
     placed = {}
     for (target, source_start), found in zip(flips, readings):
         if found["delta"] is None:
-            raise trim.SimulationError(f"the placement run read no stop path for the {target} case")
+            raise simulation.SimulationError(f"the placement run read no stop path for the {target} case")
         placed[target] = dict(found, delay=found["t_start"] - source_start)
     return placed
 
@@ -211,21 +207,21 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        before = cpu_seconds()
+        before = simulation.simulations_cpu_seconds()
         vctrl, span = trim.trim(folder / "trim", header, netlist)
-        after_trim = cpu_seconds()
+        after_trim = simulation.simulations_cpu_seconds()
         placed = placement(folder / "timing", header, netlist, vctrl, vdd)
-        after_placement = cpu_seconds()
+        after_placement = simulation.simulations_cpu_seconds()
         if not LOGIC.exists():
-            raise trim.SimulationError(f"{LOGIC} is missing, run make rtl")
-        body = row_source(vdd, placed) + "\n" + trim.deck_body(ROOT / "benches/edge.sp")
+            raise simulation.SimulationError(f"{LOGIC} is missing, run make rtl")
+        body = row_source(vdd, placed) + "\n" + simulation.deck_body(ROOT / "benches/edge.sp")
         # d_cosim finds the compiled logic through $ROOT, which only the deck's own text gets.
         body = body.replace(f".include {COSIM.relative_to(ROOT)}", COSIM.read_text())
-        deck = trim.assemble("Edge codes with the flip 50 ps before a CNT_CLK and a CNT_CLKb edge", header,
+        deck = simulation.assemble("Edge codes with the flip 50 ps before a CNT_CLK and a CNT_CLKb edge", header,
                              netlist, body, {"vctrl_set": f"{vctrl:.6f}"})
-        log = trim.simulate(folder, "row", deck)
-        after_row = cpu_seconds()
-    except (trim.SimulationError, ValueError) as failure:
+        log = simulation.simulate(folder, "row", deck)
+        after_row = simulation.simulations_cpu_seconds()
+    except (simulation.SimulationError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
@@ -246,7 +242,7 @@ def main():
     print(f"trim_cpu_s = {after_trim - before:.1f}")
     print(f"placement_cpu_s = {after_placement - after_trim:.1f}")
     print(f"row_cpu_s = {after_row - after_placement:.1f}")
-    print(f"bench_cpu_s = {trim.bench_cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {simulation.bench_cpu_seconds():.1f}")
     return 0
 
 

@@ -4,9 +4,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import trim  # noqa: E402
+import simulation  # noqa: E402
 
-ROOT = trim.ROOT
+ROOT = simulation.ROOT
 EDGE_NAMES = {"clk": "CNT_CLK", "clkb": "CNT_CLKb"}
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
 

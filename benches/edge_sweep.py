@@ -5,6 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edge  # noqa: E402
+import simulation  # noqa: E402
 import trim  # noqa: E402
 
 SWEEP_LEADS = [400e-12 - 50e-12 * step for step in range(11)]  # 400 ps before the edge to 100 ps after
@@ -27,7 +28,7 @@ def window_search(run, steps=edge.WINDOW_STEPS, lower=edge.WINDOW_RANGE[0], uppe
     found = {target: edge.bracket(tried[target], lower, upper) for target in edge.TARGETS}
     for target, (low, high) in found.items():
         if low == lower or high == upper:
-            raise trim.SimulationError(f"the arm window of the {target} edge lies outside {lower * 1e12:.0f} "
+            raise simulation.SimulationError(f"the arm window of the {target} edge lies outside {lower * 1e12:.0f} "
                                        f"to {upper * 1e12:.0f} ps")
     return found
 
@@ -38,7 +39,7 @@ def errors(readings, reference):
     """Code, ideal and error of each conversion against the reference conversion, in LSB. The ideal
     is the reference's code moved by the start crossing's own time, as the row's CDS does."""
     if reference["code"] is None:
-        raise trim.SimulationError("the reference conversion had no stop")
+        raise simulation.SimulationError("the reference conversion had no stop")
     rows = []
     for found in readings:
         ideal = reference["code"] + (found["start"] - reference["start"]) / edge.LSB
@@ -126,12 +127,12 @@ def main(argv):
         sys.exit("usage: edge_sweep.py window|sweep")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     try:
-        before = edge.cpu_seconds()
+        before = simulation.simulations_cpu_seconds()
         (window if argv[1] == "window" else sweep)(folder)
-    except (trim.SimulationError, ValueError) as failure:
+    except (simulation.SimulationError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
-    print(f"cpu_s = {edge.cpu_seconds() - before:.1f}")
+    print(f"cpu_s = {simulation.simulations_cpu_seconds() - before:.1f}")
     return 0
 
 

@@ -3,7 +3,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -11,9 +10,10 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import edge  # noqa: E402
+import simulation  # noqa: E402
 import trim  # noqa: E402
 
-ROOT = trim.ROOT
+ROOT = simulation.ROOT
 FLOW_HOME = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CONFIG = ROOT / "flow/config.mk"
 LIMITS = ROOT / "signoff/column_adc.limits.toml"
@@ -88,13 +88,13 @@ def port_lines(log):
     for line in PORTS_LINE.findall(log):
         values = line.split()
         if len(values) != len(PORTS_FIELDS):
-            raise trim.SimulationError(f"garbled ports line: {line}")
+            raise simulation.SimulationError(f"garbled ports line: {line}")
         try:
             conversion = dict(zip(PORTS_FIELDS, (float(value) for value in values)))
         except ValueError:
-            raise trim.SimulationError(f"garbled ports line: {line}") from None
+            raise simulation.SimulationError(f"garbled ports line: {line}") from None
         if not all(map(math.isfinite, conversion.values())):
-            raise trim.SimulationError(f"garbled ports line: {line}")
+            raise simulation.SimulationError(f"garbled ports line: {line}")
         base = edge.FIRST_BASE + edge.CONVERSION * conversion["index"]
         for name in TIMES:
             if conversion[name] > 0:
@@ -108,7 +108,7 @@ def launching_edge(conversion, port):
     rise = conversion[f"t_{port}"]
     edges = [conversion[name] for name in CLOCK_EDGES[port] if 0 < conversion[name] < rise]
     if not edges:
-        raise trim.SimulationError(f"conversion {int(conversion['index'])}: {port} rose before any edge of its clock")
+        raise simulation.SimulationError(f"conversion {int(conversion['index'])}: {port} rose before any edge of its clock")
     return max(edges)
 
 
@@ -120,7 +120,7 @@ def delays(conversion):
         if conversion[f"t_{port}"] > 0:
             found[port] = conversion[f"t_{port}"] - launching_edge(conversion, port)
             if not 0 < found[port] < LONGEST_DELAY:
-                raise trim.SimulationError(f"conversion {int(conversion['index'])}: {port} delay "
+                raise simulation.SimulationError(f"conversion {int(conversion['index'])}: {port} delay "
                                            f"{found[port] * 1e9:.3f} ns is out of range")
     if not found:
         return found, None
@@ -139,7 +139,7 @@ def extremes(samples):
             pooled.setdefault(port, []).append(delay)
     missing = {"qa", "qb", "q"} - pooled.keys()
     if missing:
-        raise trim.SimulationError(f"no run measured {', '.join(sorted(missing))}")
+        raise simulation.SimulationError(f"no run measured {', '.join(sorted(missing))}")
     return {port: (min(values), max(values)) for port, values in pooled.items()}
 
 
@@ -148,12 +148,12 @@ def latch_run(folder, name, header, netlist, vctrl, vdd, flips):
     rises = [start for _, start in flips]
     falls = [edge.FIRST_BASE + edge.CONVERSION * index for index in range(len(flips))]
     source = edge.comparator_source(vdd, rises, falls, edge.FIRST_BASE + edge.CONVERSION * len(flips))
-    body = source + "\n" + trim.deck_body(ROOT / "benches/latch_ports.sp")
-    deck = trim.assemble("Port timing of the tap latches", header, netlist, body,
+    body = source + "\n" + simulation.deck_body(ROOT / "benches/latch_ports.sp")
+    deck = simulation.assemble("Port timing of the tap latches", header, netlist, body,
                          {"vctrl_set": f"{vctrl:.6f}", "count": len(flips)})
-    found = port_lines(trim.simulate(folder, name, deck))
+    found = port_lines(simulation.simulate(folder, name, deck))
     if len(found) != len(flips):
-        raise trim.SimulationError(f"{name} read {len(found)} conversions of {len(flips)}")
+        raise simulation.SimulationError(f"{name} read {len(found)} conversions of {len(flips)}")
     return found
 
 
@@ -165,7 +165,7 @@ def catches(conversions, flips):
     for index, (conversion, (target, source_start)) in enumerate(zip(conversions, flips)):
         target_edge = conversion[TARGET_EDGES[target]]
         if conversion["t_start"] < 0 or target_edge < 0:
-            raise trim.SimulationError(f"conversion {index} has no start or no {target} edge")
+            raise simulation.SimulationError(f"conversion {index} has no start or no {target} edge")
         _, stop_edge = delays(conversion)
         caught = stop_edge is not None and abs(stop_edge - target_edge) < 1e-12
         tried[target].append((target_edge - conversion["t_start"], caught))
@@ -192,7 +192,7 @@ def fine_leads(tried, steps=FINE_STEPS):
     leads = []
     for target, points in tried.items():
         if all(caught for _, caught in points) or not any(caught for _, caught in points):
-            raise trim.SimulationError(f"the ladder did not bracket the arm window of the {target} edge")
+            raise simulation.SimulationError(f"the ladder did not bracket the arm window of the {target} edge")
         low, high = edge.bracket(points)
         leads += [(target, low + (high - low) * (step + 1) / (steps + 1)) for step in range(steps)]
     return leads
@@ -300,10 +300,6 @@ def route_violations(log):
 
 # RUNS
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def run_logged(command, log, env):
     with open(log, "w") as stream:
@@ -348,17 +344,17 @@ def main():
     table = corners()
 
     try:
-        before, started = cpu_seconds(), time.time()
+        before, started = simulation.simulations_cpu_seconds(), time.time()
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {name: pool.submit(latch_corner, folder / name, corner_header(header, table[name]), netlist,
                                       table[name]) for name in LATCH_CORNERS}
             runs = {name: job.result() for name, job in jobs.items()}
-        latch_cpu, latch_wall = cpu_seconds() - before, time.time() - started
+        latch_cpu, latch_wall = simulation.simulations_cpu_seconds() - before, time.time() - started
         samples = [sample for found, _, _ in runs.values() for sample in found]
         port_delays = extremes(samples)
         slews = [slew for _, found, _ in runs.values() for slew in found]
         if not slews:
-            raise trim.SimulationError("no run measured a latch output slew")
+            raise simulation.SimulationError("no run measured a latch output slew")
         slews = (min(slews), max(slews))
         sdc_path = folder / "column_logic.sdc"
         sdc_path.write_text(sdc(port_delays, slews))
@@ -367,7 +363,7 @@ def main():
         setup, hold = worst_slacks(reports)
         violations = route_violations(route_log)
         area = cell_area(reports["slow"])
-    except (trim.SimulationError, FlowError, ValueError) as failure:
+    except (simulation.SimulationError, FlowError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
@@ -388,8 +384,8 @@ def main():
         print(f"vctrl_{name}_v = {vctrl:.6f}")
     print(f"latch_cpu_s = {latch_cpu:.1f}")
     print(f"latch_wall_s = {latch_wall:.1f}")
-    print(f"flow_cpu_s = {cpu_seconds() - before - latch_cpu:.1f}")
-    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+    print(f"flow_cpu_s = {simulation.simulations_cpu_seconds() - before - latch_cpu:.1f}")
+    print(f"bench_cpu_s = {simulation.simulations_cpu_seconds():.1f}")
     for line in repairs:
         print(f"# {line}")
     return 0

@@ -10,9 +10,10 @@ import column_model  # noqa: E402
 import edge  # noqa: E402
 import edge_sweep  # noqa: E402
 import measure  # noqa: E402
+import simulation  # noqa: E402
 import trim  # noqa: E402
 
-ROOT = trim.ROOT
+ROOT = simulation.ROOT
 TRIP_LEVELS = (48, 944, 1840)  # bottom, middle and top of the tone
 WINDOW_RANGE = (50e-12, 7.5e-9)  # arm window search, s, most of a half period
 WINDOW_WIDTH = 8e-12  # widest bracket, s
@@ -32,18 +33,18 @@ TAP_LINE = re.compile(r"^tap\s+(.*)$", re.MULTILINE)
 def front_end(folder, header, netlist, vctrl, level):
     """Ramp crossing to comparator output and to chain start, and the tap times after the chain
     input, for the reset conversion and the signal conversion at one level of a shortened row."""
-    deck = trim.assemble("Front-end delays", header, netlist, trim.deck_body(ROOT / "benches/trip.sp"),
+    deck = simulation.assemble("Front-end delays", header, netlist, simulation.deck_body(ROOT / "benches/trip.sp"),
                          {"vctrl_set": f"{vctrl:.6f}", "level": level})
-    return crossing_delays(trim.simulate(folder, f"trip{level}", deck))
+    return crossing_delays(simulation.simulate(folder, f"trip{level}", deck))
 
 
 def _floats(text, count, what):
     try:
         values = [float(value) for value in text.split()]
     except ValueError:
-        raise trim.SimulationError(f"garbled {what} line: {text}") from None
+        raise simulation.SimulationError(f"garbled {what} line: {text}") from None
     if len(values) != count:
-        raise trim.SimulationError(f"garbled {what} line: {text}")
+        raise simulation.SimulationError(f"garbled {what} line: {text}")
     return values
 
 
@@ -60,21 +61,21 @@ def crossing_delays(log):
         conversion, tap, time = _floats(line, 3, "tap")
         taps[(int(conversion), int(tap))] = time
     if sorted(crossings) != [0, 1] or len(taps) != 2 * column_model.TAPS:
-        raise trim.SimulationError("the front-end run did not print both conversions' crossings and taps")
+        raise simulation.SimulationError("the front-end run did not print both conversions' crossings and taps")
     found = {}
     for conversion, name in ((0, "rst"), (1, "sig")):
         out, start, chain_input = crossings[conversion]
         if min(out, start, chain_input) <= 0:
-            raise trim.SimulationError(f"the {name} conversion of the front-end run never reached the chain")
+            raise simulation.SimulationError(f"the {name} conversion of the front-end run never reached the chain")
         # start can cross before out on a slow comparator edge, since the down-shifter's input
         # inverter switches below mid-supply.
         if not start < chain_input:
-            raise trim.SimulationError(f"front-end crossings of the {name} conversion out of order")
+            raise simulation.SimulationError(f"front-end crossings of the {name} conversion out of order")
         found[f"comparator_{name}_ns"] = out * 1e9
         found[f"trip_{name}_ns"] = start * 1e9
         for tap in range(1, column_model.TAPS + 1):
             if taps[(conversion, tap)] <= 0:
-                raise trim.SimulationError(f"tap {tap} never rose in the {name} conversion")
+                raise simulation.SimulationError(f"tap {tap} never rose in the {name} conversion")
     found["taps_ns"] = [sum(taps[(conversion, tap)] for conversion in (0, 1)) / 2 * 1e9
                         for tap in range(1, column_model.TAPS + 1)]
     return found
@@ -88,7 +89,7 @@ def stop_generator(folder, header, netlist, vctrl, vdd, steps, window_range, dec
     placed = edge.placement(folder, header, netlist, vctrl, vdd)
     by_stop = {found["stop_edge"]: found for found in placed.values()}
     if set(by_stop) != {"clk", "clkb"}:
-        raise trim.SimulationError("the placement run did not stop once on each clock")
+        raise simulation.SimulationError("the placement run did not stop once on each clock")
     tried = {target: [] for target in edge.TARGETS}
 
     def brackets():
@@ -120,19 +121,19 @@ def narrow(stops, width=WINDOW_WIDTH):
 def proven(stops, window_range=WINDOW_RANGE, width=WINDOW_WIDTH):
     """Fails unless every arm window lies between a missed and a caught flip, narrower than width."""
     if set(stops) != set(edge.TARGETS):
-        raise trim.SimulationError("the arm window search did not give both edges")
+        raise simulation.SimulationError("the arm window search did not give both edges")
     for name, found in stops.items():
         low, high = found["arm_bracket_ns"]
         if low < window_range[0] * 1e9 + 1e-6 or high > window_range[1] * 1e9 - 1e-6:
-            raise trim.SimulationError(f"the arm window of the {name} edge lies outside the searched range")
+            raise simulation.SimulationError(f"the arm window of the {name} edge lies outside the searched range")
         if not high - low < width * 1e9:
-            raise trim.SimulationError(f"the arm window bracket of the {name} edge is {(high - low) * 1e3:.1f} ps "
+            raise simulation.SimulationError(f"the arm window bracket of the {name} edge is {(high - low) * 1e3:.1f} ps "
                                        f"wide after the last step")
 
 
 def comparator_noise(folder, header, netlist):
-    deck = trim.assemble("Comparator noise", header, netlist, trim.deck_body(ROOT / "benches/noise.sp"), {})
-    trim.simulate(folder, "noise", deck)
+    deck = simulation.assemble("Comparator noise", header, netlist, simulation.deck_body(ROOT / "benches/noise.sp"), {})
+    simulation.simulate(folder, "noise", deck)
     return dict(measure.noise_run(folder))["input_noise_uv"]
 
 
@@ -183,20 +184,20 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        before = edge.cpu_seconds()
+        before = simulation.simulations_cpu_seconds()
         vctrl, span = trim.trim(folder / "trim", header, netlist)
         trips = {level: front_end(folder / "blocks", header, netlist, vctrl, level) for level in TRIP_LEVELS}
         stops = stop_generator(folder / "blocks", header, netlist, vctrl, vdd, WINDOW_STEPS, WINDOW_RANGE, narrow,
                                WINDOW_FIRST_AIM)
         proven(stops)
         noise = comparator_noise(folder / "blocks", header, netlist)
-        blocks_cpu = edge.cpu_seconds() - before
+        blocks_cpu = simulation.simulations_cpu_seconds() - before
         values = parameters(trips, stops, noise)
         (folder / "parameters.json").write_text(json.dumps(values, indent=1))
         column = column_model.column_from(values)
         stage_sigma = column_model.stage_sigma_from_record(CHAIN_RECORD)
         figures, codes, inl, dnl, drawn = model_figures(column, stage_sigma)
-    except (trim.SimulationError, measure.MeasurementError, column_model.ParameterError, ValueError) as failure:
+    except (simulation.SimulationError, measure.MeasurementError, column_model.ParameterError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
@@ -214,7 +215,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
-    print(f"bench_cpu_s = {trim.bench_cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {simulation.bench_cpu_seconds():.1f}")
     return 0
 
 

@@ -8,9 +8,9 @@ import model  # noqa: E402
 
 column_model = model.column_model
 edge = model.edge
-trim = model.trim
+simulation = model.simulation
 
-ROOT = trim.ROOT
+ROOT = simulation.ROOT
 WINDOW_STEPS = 7  # at most, bracket under 5 ps
 
 
@@ -22,8 +22,8 @@ def transistor_row(folder):
                             env=environment, capture_output=True, text=True)
     (folder / "row.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise trim.SimulationError(f"the column row failed, see {folder / 'row.out'}")
-    return trim.figures(result.stdout)
+        raise simulation.SimulationError(f"the column row failed, see {folder / 'row.out'}")
+    return simulation.figures(result.stdout)
 
 
 ARM_ENDS = ((0, 0), (0, 1), (1, 0), (1, 1))  # low or high end of the CNT_CLK and CNT_CLKb brackets
@@ -49,11 +49,11 @@ def main():
 
     try:
         row = transistor_row(folder / "row")
-        code_row = trim.figure(row, "code_lsb")
-        vctrl = trim.figure(row, "vctrl_v")
+        code_row = simulation.figure(row, "code_lsb")
+        vctrl = simulation.figure(row, "vctrl_v")
         if code_row is None or vctrl is None:
-            raise trim.SimulationError("the column row printed no code or vctrl")
-        before = edge.cpu_seconds()
+            raise simulation.SimulationError("the column row printed no code or vctrl")
+        before = simulation.simulations_cpu_seconds()
         trips = {level: model.front_end(folder / "blocks", header, netlist, vctrl, level)}
 
         def decided(stops):
@@ -64,8 +64,8 @@ def main():
                                      decided)
         column = column_model.column_from(model.parameters(trips, stops, 0.0))
         code = model_code(column, level)
-        blocks_cpu = edge.cpu_seconds() - before
-    except (trim.SimulationError, column_model.ParameterError, ValueError) as failure:
+        blocks_cpu = simulation.simulations_cpu_seconds() - before
+    except (simulation.SimulationError, column_model.ParameterError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
@@ -85,7 +85,7 @@ def main():
         if name in row and row[name] is not None:
             print(f"row_{name} = {row[name]:.3f}")
     print(f"model_blocks_cpu_s = {blocks_cpu:.1f}")
-    print(f"bench_cpu_s = {trim.bench_cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {simulation.bench_cpu_seconds():.1f}")
     return 0
 
 

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import edge  # noqa: E402
 import edge_sweep  # noqa: E402
-import trim  # noqa: E402
+import simulation  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -54,7 +54,7 @@ def test_conversions_read_every_field():
 
 @pytest.mark.parametrize("line", ["conversion 0 7.1E-08 7.2E-08 1 1 15", "conversion 0 7.1E-08 x 8E-08 8E-08 8E-08 7E-08 8E-08 8E-08 1 1 15"])
 def test_garbled_conversion_line_fails(line):
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge.conversions(line + "\n")
 
 
@@ -78,7 +78,7 @@ def test_code_takes_the_flip_flop_that_set_first():
 
 
 def test_a_set_flip_flop_without_its_rise_fails():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge.code(48e-9, True, False, 15, -1, -1)
 
 
@@ -87,7 +87,7 @@ def test_code_without_a_stop_is_none():
 
 
 def test_stop_before_the_start_fails():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge.code(48e-9, True, False, 3, 47e-9, -1)
 
 
@@ -145,7 +145,7 @@ def test_reading_of_a_caught_edge():
 
 def test_reading_without_a_start_fails():
     conversion = dict(edge.conversions((CASES / "edge_timing.log").read_text())[0], t_start=-1)
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge.reading(conversion, "clkb")
 
 
@@ -159,7 +159,7 @@ def test_bracket_takes_the_longest_miss_and_shortest_catch():
 
 
 def test_bracket_refuses_a_catch_below_a_miss():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge.bracket([(300e-12, False), (200e-12, True)])
 
 
@@ -176,9 +176,9 @@ def test_window_search_keeps_the_two_edges_apart():
 
 
 def test_window_search_fails_outside_its_range():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge_sweep.window_search(lambda aims: {target: (lead, True) for target, lead in aims.items()})
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge_sweep.window_search(lambda aims: {target: (lead, False) for target, lead in aims.items()})
 
 
@@ -197,7 +197,7 @@ def test_errors_against_the_reference():
 
 
 def test_errors_without_a_reference_stop_fail():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         edge_sweep.errors([reading(24e-9, 49)], reading(20.25e-9, None))
 
 

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import edge  # noqa: E402
-import trim  # noqa: E402
+import simulation  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 VDDL = 1.2
@@ -56,10 +56,10 @@ def row_deck(tsig2, dout2=361):
 
 
 def test_row_measurements_known_answer(tmp_path):
-    log = trim.simulate(tmp_path, "row", row_deck(4759.93e-9))
+    log = simulation.simulate(tmp_path, "row", row_deck(4759.93e-9))
     lines = [line.strip() for line in log.splitlines() if edge.ROW_FIGURE.match(line.strip())]
     errors = [float(line.split("=")[1]) for line in lines if line.startswith("code_error_lsb")]
-    found = trim.figures("\n".join(lines))
+    found = simulation.figures("\n".join(lines))
     # row 1: between 2015.95 - 804.25 = 1211.70 ns, ideal 311.40; row 2: 1235.68 ns, ideal 359.36
     assert errors == pytest.approx([0.6, 1.64], abs=2e-3)
     assert found["dout_row1"] == 312
@@ -73,8 +73,8 @@ def test_row_measurements_known_answer(tmp_path):
 
 
 def test_row_without_its_signal_flip_fails(tmp_path):
-    with pytest.raises(trim.SimulationError):
-        trim.simulate(tmp_path, "row", row_deck(5439e-9))
+    with pytest.raises(simulation.SimulationError):
+        simulation.simulate(tmp_path, "row", row_deck(5439e-9))
 
 
 # SHORT CONVERSION MEASUREMENTS
@@ -102,7 +102,7 @@ def timing_deck(start, t_qa=80.1e-9, t_qb=88.1e-9):
 
 
 def test_conversion_line_known_answer(tmp_path):
-    log = trim.simulate(tmp_path, "timing", timing_deck(71.93e-9))
+    log = simulation.simulate(tmp_path, "timing", timing_deck(71.93e-9))
     (conversion,) = edge.conversions(log)
     assert conversion["t_start"] == pytest.approx(71.93e-9, abs=1e-13)
     assert conversion["t_rstop"] == pytest.approx(72.17e-9, abs=1e-13)
@@ -119,7 +119,7 @@ def test_conversion_line_known_answer(tmp_path):
 
 def test_conversion_without_a_stop_reads_minus_one(tmp_path):
     deck = timing_deck(71.93e-9, t_qa=98e-9, t_qb=98.5e-9)
-    log = trim.simulate(tmp_path, "timing", deck)
+    log = simulation.simulate(tmp_path, "timing", deck)
     (conversion,) = edge.conversions(log)
     assert conversion["t_qa"] == -1
     assert conversion["t_qb"] == -1

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import flow  # noqa: E402
-import trim  # noqa: E402
+import simulation  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -68,7 +68,7 @@ def test_ports_lines_count_from_each_base():
 
 @pytest.mark.parametrize("name", ["ports_short.log", "ports_garbled.log"])
 def test_garbled_ports_line_fails(name):
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         flow.port_lines(read(name))
 
 
@@ -94,7 +94,7 @@ def test_delays_count_from_each_flip_flop_own_edge():
 def test_output_ahead_of_every_edge_fails():
     conversion = flow.port_lines(read("ports.log"))[0]
     conversion["t_qa"] = conversion["t_clk32"] - 1e-9
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         flow.delays(conversion)
 
 
@@ -113,7 +113,7 @@ def test_extremes_pick_min_and_max_in_either_order(order):
 
 
 def test_extremes_without_a_port_fail():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         flow.extremes([{"qa": 0.2e-9, "qb": 0.2e-9}])
 
 
@@ -139,7 +139,7 @@ def test_fine_leads_lie_inside_the_bracket():
 
 @pytest.mark.parametrize("caught", [True, False])
 def test_ladder_without_a_bracket_fails(caught):
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         flow.fine_leads({"clkb": [(0.1e-9, caught), (0.3e-9, caught)], "clk": [(0.1e-9, False), (0.3e-9, True)]})
 
 

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
-import trim  # noqa: E402
+import simulation  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "measure"
 
@@ -272,12 +272,12 @@ def test_column_truncated_row_fails(tmp_path):
 
 
 def test_trim_measures_the_column_and_chain_decks_only(tmp_path):
-    assert trim.measured("benches/edge.sp", tmp_path) == []
-    assert "code_lsb = 1021" in trim.measured("benches/column.sp", CASES / "column")
+    assert simulation.measured("benches/edge.sp", tmp_path) == []
+    assert "code_lsb = 1021" in simulation.measured("benches/column.sp", CASES / "column")
     with pytest.raises(measure.MeasurementError):
-        trim.measured("benches/column.sp", tmp_path)
+        simulation.measured("benches/column.sp", tmp_path)
     with pytest.raises(measure.MeasurementError):
-        trim.measured("benches/chain.sp", tmp_path)
+        simulation.measured("benches/chain.sp", tmp_path)
 
 
 # DELAY CHAIN

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import model  # noqa: E402
 import staircase  # noqa: E402
-import trim  # noqa: E402
+import simulation  # noqa: E402
 
 
 def front_end_log(reset=(44.5e-9, 44.6e-9, 44.8e-9), signal=(44.4e-9, 44.5e-9, 44.7e-9), tap_step=0.5e-9, skip=None):
@@ -53,7 +53,7 @@ def test_start_may_cross_before_out():
     "no crossings at all\n",
 ])
 def test_garbled_front_end_logs_fail(log):
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         model.crossing_delays(log)
 
 
@@ -106,7 +106,7 @@ def test_proven_window_passes():
     {"clk": brackets((206.0, 213.0), (203.0, 210.5))["clk"]},
 ])
 def test_unproven_window_fails(stops):
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         model.proven(stops)
 
 
@@ -175,5 +175,5 @@ def test_window_search_follows_its_range_above_the_first_aim(short_conversions):
 def test_window_outside_the_range_fails(short_conversions, window):
     windows, _ = short_conversions
     windows.update(clk=window, clkb=200e-12)
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         search()

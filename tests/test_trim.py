@@ -5,34 +5,8 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import simulation  # noqa: E402
 import trim  # noqa: E402
-
-
-# FIGURES FROM A LOG
-
-def test_figures_reads_names_and_values():
-    log = "Circuit: x\ncode_error_lsb = 0\nspan_ns = 8.0125\ninl_ps              =  1.912562e+01\nNo. of Data Rows : 12\n"
-    found = trim.figures(log)
-    assert found == {"code_error_lsb": 0.0, "span_ns": 8.0125, "inl_ps": 19.12562}
-
-
-def test_figures_keeps_none_and_skips_words():
-    found = trim.figures("span_ns = none\nmode = fast\n")
-    assert found == {"span_ns": None}
-
-
-def test_missing_figure_fails():
-    with pytest.raises(trim.SimulationError):
-        trim.figure(trim.figures("garbled output\nspan = \n"), "span_ns")
-
-
-# NOMINAL HEADER
-
-def test_nominal_header_drops_mismatch_sections_only():
-    header = (".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerCAP.lib cap_typ_mismatch\n"
-              ".lib /kit/cornerDIO.lib dio_tt\n.option seed=3\n")
-    assert trim.nominal(header) == (".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerCAP.lib cap_typ\n"
-                                    ".lib /kit/cornerDIO.lib dio_tt\n.option seed=3\n")
 
 
 # SEARCH
@@ -48,7 +22,7 @@ def test_secant_lands_on_an_exponential_exactly():
 
 
 def test_secant_refuses_a_span_that_rises_with_vctrl():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         trim.secant(0.6, 5.0, 0.8, 9.0)
 
 
@@ -73,7 +47,7 @@ def test_search_steps_up_out_of_a_window_it_cannot_see():
 
 
 def test_search_fails_when_the_chain_never_fits():
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         trim.search(lambda v: None)
 
 
@@ -91,23 +65,11 @@ def test_halted_stops_just_before_the_one_tran_line():
 @pytest.mark.parametrize("body", ["Vin in 0 1\n.control\nop\n.endc\n",
                                   ".control\ntran 100p 30n\ntran 100p 60n\n.endc\n"])
 def test_halted_needs_exactly_one_tran_line(body):
-    with pytest.raises(trim.SimulationError):
+    with pytest.raises(simulation.SimulationError):
         trim.halted(body)
 
 
 def test_trim_runs_the_chain_testbench_itself():
-    body = trim.deck_body(trim.ROOT / "benches/chain.sp")
+    body = simulation.deck_body(simulation.ROOT / "benches/chain.sp")
     added = [line for line in trim.halted(body).split("\n") if line not in body.split("\n")]
     assert len(added) == 2 and all(line.startswith(("let ", "stop ")) for line in added)
-
-
-# NEIGHBOUR CELLS
-
-def test_absent_names_cells_missing_from_the_netlist():
-    netlist = ".subckt delay_chain start vctrl\n.ends\n.SUBCKT tap_latches a b\n.ends\n"
-    assert trim.absent(netlist) == ["sampler", "comparator", "downshifter"]
-
-
-def test_absent_is_empty_for_a_whole_netlist():
-    netlist = "".join(f".subckt {name} a b\n.ends\n" for name in trim.LEAF_CELLS)
-    assert trim.absent(netlist) == []

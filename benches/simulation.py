@@ -1,0 +1,142 @@
+import os
+import pathlib
+import re
+import resource
+import subprocess
+
+import clock
+import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+LEAF_CELLS = ("sampler", "comparator", "downshifter", "delay_chain", "tap_latches")
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# FIGURES FROM A RUN
+
+def figures(text):
+    """Every 'name = value' line of an ngspice log, as floats (or None for 'none')."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if value == "none":
+            found[name] = None
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def figure(found, name):
+    if name not in found:
+        raise SimulationError(f"the run printed no {name}")
+    return found[name]
+
+
+# RUNNING NGSPICE
+
+def bench_cpu_seconds():
+    """CPU of this command and every simulation that it has run, for the bench's cost."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def simulations_cpu_seconds():
+    """CPU of every simulation that this command has run so far."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
+def nominal(header):
+    """The corner's header with every mismatch library section replaced by its nominal one."""
+    return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", header, flags=re.MULTILINE)
+
+
+def spiceinit(folder):
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", flags=re.IGNORECASE | re.MULTILINE)
+FAILURE = re.compile(r"^\s*(Error|error)\b|mismatched XSPICE/co-simulator|XSPICE time is behind vtime", flags=re.MULTILINE)
+
+
+def expand(text, root=ROOT, depth=0):
+    """The deck with every .include of a project file written out in place, so that $ROOT inside
+    an included file (a d_cosim sim_args path) is substituted too."""
+    if depth > 8:
+        raise SimulationError("project .include files nest too deep")
+
+    def inline(match):
+        path = match.group(1).strip("'\"")
+        if pathlib.Path(path).is_absolute() or not (root / path).is_file():
+            return match.group(0)
+        return expand((root / path).read_text(), root, depth + 1).rstrip("\n")
+
+    return INCLUDE.sub(inline, text).replace("$ROOT", str(root))
+
+
+def simulate(folder, name, text):
+    """Runs one deck in folder and returns its log. A failed run raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(expand(text))
+    try:
+        clock.prepare(folder, deck.read_text())
+    except clock.ClockError as failure:
+        raise SimulationError(str(failure)) from None
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or FAILURE.search(log):
+        raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
+    return log
+
+
+def absent(netlist_text, names=LEAF_CELLS):
+    """Cells that the netlist does not define. A configuration that lists one block alone leaves its
+    neighbours to their schematics."""
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, flags=re.MULTILINE | re.IGNORECASE))
+    return [name for name in names if name not in defined]
+
+
+def assemble(title, header, netlist, body, params):
+    """A runnable deck: title, corner header, cells, kit cells, parameters, then the deck's own lines."""
+    lines = [title, header.rstrip(), f".include {netlist}", f".include {STDCELLS}"]
+    lines += [f".include {ROOT / 'cells' / name}.sp" for name in absent(pathlib.Path(netlist).read_text())]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines.append(body)
+    return "\n".join(lines) + "\n"
+
+
+def deck_body(path):
+    """A plain deck without its title line."""
+    return pathlib.Path(path).read_text().split("\n", 1)[1]
+
+
+# DECK MEASUREMENTS
+
+MEASUREMENTS = {"column.sp": measure.column_run, "chain.sp": measure.chain_run}  # decks that leave their arithmetic to measure.py
+
+
+def measured(deck, folder):
+    """The figures that measure.py computes from the vectors that the deck wrote in folder."""
+    run = MEASUREMENTS.get(pathlib.Path(deck).name)
+    return measure.lines(run(folder)) if run else []
