@@ -149,6 +149,15 @@ def parameters(trips, stops, noise_uv):
             "noise_uv": noise_uv}
 
 
+def block_runs(folder, header, netlist, vctrl, vdd):
+    """Front-end runs at the tone's three levels and the proven arm window search, at the trimmed
+    vctrl. The model testbench and the staircase build their columns from these alike."""
+    trips = {level: front_end(folder, header, netlist, vctrl, level) for level in TRIP_LEVELS}
+    stops = stop_generator(folder, header, netlist, vctrl, vdd, WINDOW_STEPS, WINDOW_RANGE, narrow, WINDOW_FIRST_AIM)
+    proven(stops)
+    return trips, stops
+
+
 def print_blocks(values, trips):
     print(f"tap1_ns = {values['taps_ns'][0]:.4f}")
     print(f"tap16_ns = {values['taps_ns'][-1]:.4f}")
@@ -184,14 +193,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        before = simulation.simulations_cpu_seconds()
         vctrl, span = trim.trim(folder / "trim", header, netlist)
-        trips = {level: front_end(folder / "blocks", header, netlist, vctrl, level) for level in TRIP_LEVELS}
-        stops = stop_generator(folder / "blocks", header, netlist, vctrl, vdd, WINDOW_STEPS, WINDOW_RANGE, narrow,
-                               WINDOW_FIRST_AIM)
-        proven(stops)
+        trim_cpu = simulation.simulations_cpu_seconds()
+        trips, stops = block_runs(folder / "blocks", header, netlist, vctrl, vdd)
         noise = comparator_noise(folder / "blocks", header, netlist)
-        blocks_cpu = simulation.simulations_cpu_seconds() - before
+        blocks_cpu = simulation.simulations_cpu_seconds() - trim_cpu
         values = parameters(trips, stops, noise)
         (folder / "parameters.json").write_text(json.dumps(values, indent=1))
         column = column_model.column_from(values)
@@ -214,7 +220,8 @@ def main():
     print(f"stage_sigma_ps = {stage_sigma * 1e3:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"trim_cpu_s = {trim_cpu:.1f}")
+    print(f"model_blocks_cpu_s = {blocks_cpu:.1f}")
     print(f"bench_cpu_s = {simulation.bench_cpu_seconds():.1f}")
     return 0
 

@@ -3,6 +3,7 @@ import pathlib
 import re
 import resource
 import subprocess
+import sys
 
 import clock
 import measure
@@ -133,10 +134,49 @@ def deck_body(path):
 
 # DECK MEASUREMENTS
 
-MEASUREMENTS = {"column.sp": measure.column_run, "chain.sp": measure.chain_run}  # decks that leave their arithmetic to measure.py
+MEASUREMENTS = {"column.sp": measure.column_run, "chain.sp": measure.chain_run, "autozero.sp": measure.autozero_run,
+                "stability.sp": measure.stability_run, "noise.sp": measure.noise_run}  # decks that leave their arithmetic to measure.py
 
 
 def measured(deck, folder):
     """The figures that measure.py computes from the vectors that the deck wrote in folder."""
     run = MEASUREMENTS.get(pathlib.Path(deck).name)
     return measure.lines(run(folder)) if run else []
+
+
+def run_deck(folder, deck, header, netlist, params, name="run"):
+    """One deck of the project, its title line kept, behind the corner's header and cells. Returns
+    the log and the lines of figures that measure.py computes from the deck's vectors."""
+    text = (ROOT / deck).read_text()
+    simulated = assemble(text.split("\n", 1)[0], header, netlist, text.split("\n", 1)[1], params)
+    log = simulate(folder, name, simulated)
+    return log, measured(deck, folder)
+
+
+def printed(log):
+    """The figure lines of a log, as they stand."""
+    return [line.strip() for line in log.splitlines() if FIGURE.match(line)]
+
+
+# A DECK ALONE
+
+def main(argv):
+    if len(argv) != 2:
+        sys.exit("usage: simulation.py DECK")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    try:
+        log, row = run_deck(folder, argv[1], header, netlist, {})
+    except (SimulationError, measure.MeasurementError) as failure:
+        print(f"error: {failure}", file=sys.stderr)
+        return 1
+
+    print("\n".join(printed(log) + row))
+    print(f"bench_cpu_s = {bench_cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

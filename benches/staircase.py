@@ -1,90 +1,97 @@
 import os
 import pathlib
-import subprocess
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import model  # noqa: E402
 
 column_model = model.column_model
-edge = model.edge
+measure = model.measure
 simulation = model.simulation
+trim = model.trim
 
-ROOT = simulation.ROOT
-WINDOW_STEPS = 7  # at most, bracket under 5 ps
-
-
-def transistor_row(folder):
-    """The column testbench's row at this level and corner, with its own trim, as CI runs it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(ROOT / "benches/trim.py"), "benches/column.sp"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    (folder / "row.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise simulation.SimulationError(f"the column row failed, see {folder / 'row.out'}")
-    return simulation.figures(result.stdout)
+COLUMN_DECK = "benches/column.sp"
+LEVELS = re.compile(r"^\s*\d+(\s+\d+)*\s*$")
+POINT = "level {level}: transistors {transistors}, model {model}"
+POINT_LINE = re.compile(r"^level (\d+): transistors (-?\d+), model (-?\d+)$")
 
 
-ARM_ENDS = ((0, 0), (0, 1), (1, 0), (1, 1))  # low or high end of the CNT_CLK and CNT_CLKb brackets
+def levels_from(text):
+    """The staircase's levels in LSB from the run's string parameter, in the order given."""
+    if text is None or not LEVELS.match(text):
+        raise ValueError(f"the staircase levels read {text!r}, not a list of whole LSB")
+    levels = [int(word) for word in text.split()]
+    if len(set(levels)) != len(levels):
+        raise ValueError(f"the staircase levels {text!r} repeat a level")
+    return levels
 
 
-def column_at(trips, stops, ends):
-    """A noiseless column with each arm window at one end of its bracket so far."""
-    moved = {name: dict(found, arm_ns=found["arm_bracket_ns"][end])
-             for (name, found), end in zip(sorted(stops.items()), ends)}
-    return column_model.column_from(model.parameters(trips, moved, 0.0))
+def points(text):
+    """(level, transistor code, model code) of every level line that a staircase run printed. A line
+    that starts like a level line and does not read as one fails."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("level "):
+            continue
+        match = POINT_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"garbled staircase line: {line!r}")
+        found.append(tuple(int(value) for value in match.groups()))
+    return found
+
+
+def without_levels(header):
+    """The corner's header less its line for the string parameter levels, which ngspice cannot read
+    as a number."""
+    return re.sub(r"^\.param\s+levels\s*=.*\n?", "", header, flags=re.MULTILINE)
 
 
 def model_code(column, level):
     return int(column_model.convert(column, float(level))[0])
 
 
+def transistor_code(folder, header, netlist, vctrl, level):
+    """The column testbench's row at this level and at the run's vctrl."""
+    _, row = simulation.run_deck(folder, COLUMN_DECK, header, netlist, {"vctrl_set": f"{vctrl:.6f}", "level": level})
+    code = simulation.figure(simulation.figures("\n".join(row)), "code_lsb")
+    if code is None:
+        raise simulation.SimulationError(f"the row at level {level} printed no code")
+    return int(code)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    header = without_levels(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    level = round(float(os.environ["SIGNOFF_LEVEL"]))
 
+    print("bench: column rows on transistors at one trimmed vctrl beside the noiseless error model "
+          "that the model testbench builds (front-end runs at 48, 944 and 1840 LSB, arm window search)")
     try:
-        row = transistor_row(folder / "row")
-        code_row = simulation.figure(row, "code_lsb")
-        vctrl = simulation.figure(row, "vctrl_v")
-        if code_row is None or vctrl is None:
-            raise simulation.SimulationError("the column row printed no code or vctrl")
-        before = simulation.simulations_cpu_seconds()
-        trips = {level: model.front_end(folder / "blocks", header, netlist, vctrl, level)}
+        levels = levels_from(os.environ.get("SIGNOFF_LEVELS"))
+        vctrl, span = trim.trim(folder / "trim", header, netlist)
+        print(f"vctrl_v = {vctrl:.6f}")
+        print(f"trim_span_ns = {span:.4f}", flush=True)
 
-        def decided(stops):
-            codes = {model_code(column_at(trips, stops, ends), level) for ends in ARM_ENDS}
-            return len(codes) == 1
-
-        stops = model.stop_generator(folder / "blocks", header, netlist, vctrl, vdd, WINDOW_STEPS, edge.WINDOW_RANGE,
-                                     decided)
+        # NOISELESS MODEL
+        trim_cpu = simulation.simulations_cpu_seconds()
+        trips, stops = model.block_runs(folder / "blocks", header, netlist, vctrl, vdd)
         column = column_model.column_from(model.parameters(trips, stops, 0.0))
-        code = model_code(column, level)
-        blocks_cpu = simulation.simulations_cpu_seconds() - before
-    except (simulation.SimulationError, column_model.ParameterError, ValueError) as failure:
+        blocks_cpu = simulation.simulations_cpu_seconds() - trim_cpu
+        print(f"model_blocks_cpu_s = {blocks_cpu:.1f}", flush=True)
+
+        # ROWS
+        for level in levels:
+            transistors = transistor_code(folder / f"level_{level}", header, netlist, vctrl, level)
+            code = model_code(column, level)
+            print(POINT.format(level=level, transistors=transistors, model=code))
+            print(f"agreement_lsb = {abs(code - transistors)}", flush=True)
+    except (simulation.SimulationError, measure.MeasurementError, column_model.ParameterError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
-    print("bench: column row on transistors beside the noiseless error model from its own block runs")
-    print(f"vctrl_v = {vctrl:.6f}")
-    print(f"code_lsb_transistors = {int(code_row)}")
-    print(f"code_lsb_model = {code}")
-    print(f"agreement_lsb = {abs(code - int(code_row))}")
-    for name in ("clk", "clkb"):
-        low, high = stops[name]["arm_bracket_ns"]
-        print(f"arm_window_low_ps_{name} = {low * 1e3:.1f}")
-        print(f"arm_window_high_ps_{name} = {high * 1e3:.1f}")
-        print(f"delta_ps_{name} = {stops[name]['delta_ns'] * 1e3:.1f}")
-    print(f"trip_delay_ns_rst = {trips[level]['trip_rst_ns']:.3f}")
-    print(f"trip_delay_ns_sig = {trips[level]['trip_sig_ns']:.3f}")
-    for name in ("trip_delay_rst_ns", "trip_delay_sig_ns", "d_rst", "d_sig"):
-        if name in row and row[name] is not None:
-            print(f"row_{name} = {row[name]:.3f}")
-    print(f"model_blocks_cpu_s = {blocks_cpu:.1f}")
+    print(f"rows_cpu_s = {simulation.simulations_cpu_seconds() - trim_cpu - blocks_cpu:.1f}")
     print(f"bench_cpu_s = {simulation.bench_cpu_seconds():.1f}")
     return 0
 

@@ -111,20 +111,14 @@ def main(argv):
         params = {"vctrl_set": f"{vctrl:.6f}"}
         if "SIGNOFF_LEVEL" in os.environ:
             params["level"] = os.environ["SIGNOFF_LEVEL"]
-        deck = simulation.assemble(pathlib.Path(argv[1]).read_text().split("\n", 1)[0], header, netlist,
-                                   simulation.deck_body(simulation.ROOT / argv[1]), params)
-        log = simulation.simulate(folder, "run", deck)
-        row = simulation.measured(argv[1], folder)
+        log, row = simulation.run_deck(folder, argv[1], header, netlist, params)
     except (simulation.SimulationError, measure.MeasurementError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
     print(f"vctrl_v = {vctrl:.6f}")
     print(f"trim_span_ns = {span:.4f}")
-    for line in log.splitlines():
-        if simulation.FIGURE.match(line):
-            print(line.strip())
-    print("\n".join(row))
+    print("\n".join(simulation.printed(log) + row))
     print(f"bench_cpu_s = {simulation.bench_cpu_seconds():.1f}")
     return 0
 

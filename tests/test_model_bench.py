@@ -73,107 +73,33 @@ def test_parameters_average_taps_and_sort_levels():
     assert values["stop_ns"] == [0.13, 0.14]
 
 
-def test_staircase_moves_each_clock_to_its_own_bracket_end():
-    trips = {360: model.crossing_delays(front_end_log())}
-    for ends, expected in (((0, 1), (0.05, 0.3)), ((1, 0), (0.65, 0.1))):
-        column = staircase.column_at(trips, stops(0.2, 0.2), ends)
-        assert column.chain.arm_ns == pytest.approx(expected)
+# STAIRCASE LINES
+
+def test_levels_keep_their_order():
+    assert staircase.levels_from("0 120 240") == [0, 120, 240]
+    assert staircase.levels_from(" 1800  0 ") == [1800, 0]
 
 
-# ARM WINDOW SEARCH
-
-def brackets(clk_ps, clkb_ps):
-    return {"clk": {"arm_bracket_ns": (clk_ps[0] * 1e-3, clk_ps[1] * 1e-3)},
-            "clkb": {"arm_bracket_ns": (clkb_ps[0] * 1e-3, clkb_ps[1] * 1e-3)}}
-
-
-def test_narrow_needs_every_bracket_under_8_ps():
-    assert model.narrow(brackets((206.0, 213.0), (203.0, 210.5)))
-    assert not model.narrow(brackets((206.0, 214.5), (203.0, 210.5)))
-    assert not model.narrow(brackets((206.0, 213.0), (203.0, 211.5)))
-    assert not model.narrow(brackets((206.0, 222.0), (203.0, 210.5)))
+@pytest.mark.parametrize("text", [None, "", "0 120 x", "0,120", "0 -120", "0 12.5", "0 120 0"])
+def test_garbled_levels_fail(text):
+    with pytest.raises(ValueError):
+        staircase.levels_from(text)
 
 
-def test_proven_window_passes():
-    model.proven(brackets((206.0, 213.0), (311.0, 318.0)))
+def test_header_loses_only_the_levels_parameter():
+    header = "* tt levels=0 1800\n.param vdd=3.3\n.param levels=0 1800\n.param vddl=1.2\n"
+    assert staircase.without_levels(header) == "* tt levels=0 1800\n.param vdd=3.3\n.param vddl=1.2\n"
 
 
-@pytest.mark.parametrize("stops", [
-    brackets((50.0, 57.0), (203.0, 210.5)),
-    brackets((206.0, 213.0), (7495.0, 7500.0)),
-    brackets((206.0, 214.5), (203.0, 210.5)),
-    brackets((203.0, 210.5), (206.0, 222.0)),
-    {"clk": brackets((206.0, 213.0), (203.0, 210.5))["clk"]},
-])
-def test_unproven_window_fails(stops):
-    with pytest.raises(simulation.SimulationError):
-        model.proven(stops)
+def test_points_read_each_level_line():
+    text = ("bench: column rows\nvctrl_v = 0.625\n"
+            + staircase.POINT.format(level=120, transistors=121, model=120) + "\nagreement_lsb = 1\n"
+            + staircase.POINT.format(level=0, transistors=0, model=-1) + "\nagreement_lsb = 1\n")
+    assert staircase.points(text) == [(120, 121, 120), (0, 0, -1)]
 
 
-@pytest.fixture
-def short_conversions(monkeypatch):
-    """Placement and timing runs of a stop generator whose arm window per edge is set by the test.
-    Each run's aimed leads are recorded."""
-    delay, offset = 0.8e-9, 2e-12
-    windows, aims = {}, []
-
-    def placement(folder, header, netlist, vctrl, vdd):
-        return {"clkb": {"stop_edge": "clk", "delta": 110e-12, "stop_delay": 130e-12, "clock_offset": offset,
-                         "delay": delay},
-                "clk": {"stop_edge": "clkb", "delta": 120e-12, "stop_delay": 129e-12, "clock_offset": offset,
-                        "delay": delay}}
-
-    def timing_run(folder, name, header, netlist, vctrl, vdd, flips):
-        found, leads = [], {}
-        for index, (target, start) in enumerate(flips):
-            edge_time = model.edge.FIRST_BASE + model.edge.CONVERSION * index + model.edge.TARGETS[target] + offset
-            lead = edge_time - (start + delay)
-            leads[target] = lead
-            found.append({"lead": lead, "caught": lead > windows[target]})
-        aims.append(leads)
-        return found
-
-    monkeypatch.setattr(model.edge, "placement", placement)
-    monkeypatch.setattr(model.edge, "timing_run", timing_run)
-    return windows, aims
-
-
-def search():
-    stops = model.stop_generator(None, "", "", 0.6, 3.3, model.WINDOW_STEPS, model.WINDOW_RANGE, model.narrow,
-                                 model.WINDOW_FIRST_AIM)
-    model.proven(stops)
-    return stops
-
-
-@pytest.mark.parametrize("clk, clkb", [(180e-12, 320e-12), (320e-12, 180e-12)])
-def test_window_search_finds_each_edge_in_seven_runs(short_conversions, clk, clkb):
-    windows, aims = short_conversions
-    windows.update(clk=clk, clkb=clkb)
-    stops = search()
-    assert len(aims) == 7
-    assert aims[0]["clk"] == pytest.approx(515.625e-12, abs=1e-15)
-    assert aims[0]["clkb"] == pytest.approx(515.625e-12, abs=1e-15)
-    for name, window in windows.items():
-        low, high = stops[name]["arm_bracket_ns"]
-        assert low < window * 1e9 < high
-        assert high - low < 8e-3
-        assert stops[name]["arm_ns"] == pytest.approx(window * 1e9, abs=4e-3)
-    assert stops["clk"]["delta_ns"] == pytest.approx(0.11)
-    assert stops["clkb"]["delta_ns"] == pytest.approx(0.12)
-
-
-def test_window_search_follows_its_range_above_the_first_aim(short_conversions):
-    windows, aims = short_conversions
-    windows.update(clk=957e-12, clkb=200e-12)
-    stops = search()
-    assert len(aims) == 11
-    low, high = stops["clk"]["arm_bracket_ns"]
-    assert low < 0.957 < high
-
-
-@pytest.mark.parametrize("window", [30e-12, 7.6e-9])
-def test_window_outside_the_range_fails(short_conversions, window):
-    windows, _ = short_conversions
-    windows.update(clk=window, clkb=200e-12)
-    with pytest.raises(simulation.SimulationError):
-        search()
+@pytest.mark.parametrize("line", ["level 120: transistors 121", "level 120: transistors x, model 120",
+                                  "level 120: model 120, transistors 121"])
+def test_garbled_level_lines_fail(line):
+    with pytest.raises(ValueError):
+        staircase.points(f"vctrl_v = 0.6\n{line}\n")

@@ -11,11 +11,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import column_model  # noqa: E402
+import staircase as staircase_bench  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-RUN_FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_level_(?P<level>[0-9.]+)(_temp_(?P<temp>-?[0-9.]+))?$")
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z]+)*?)_levels_(?P<levels>\d+(?:_\d+)*)(?:_temp_(?P<temp>-?[0-9.]+))?$")
 SIZE = (5.0, 3.0)
 DPI = 110
 
@@ -26,34 +27,23 @@ class RecordError(RuntimeError):
 
 # RECORDED RUNS
 
-def printed(path):
-    """Figures that a command testbench printed, from its command.log."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as failure:
-        raise RecordError(f"cannot read {path}: {failure}") from None
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return found
-
-
 def staircase(spec):
-    """(corner, level, transistor code, model code) of every staircase run under spec/staircase."""
+    """(corner, level, transistor code, model code) of every level that the staircase runs under
+    spec/staircase printed. Each run must print exactly the levels that its folder's name holds."""
     rows = []
     for folder in sorted((spec / "staircase").glob("*")):
         match = RUN_FOLDER.match(folder.name)
         if not match or not folder.is_dir():
             continue
-        found = printed(folder / "command.log")
-        if "code_lsb_transistors" not in found or "code_lsb_model" not in found:
-            raise RecordError(f"{folder} printed no codes")
-        rows.append((match["corner"], float(match["level"]), found["code_lsb_transistors"], found["code_lsb_model"]))
+        try:
+            text = (folder / "command.log").read_text()
+            found = staircase_bench.points(text)
+        except (OSError, ValueError) as failure:
+            raise RecordError(f"cannot read the staircase run {folder}: {failure}") from None
+        levels = [int(level) for level in match["levels"].split("_")]
+        if sorted(level for level, _, _ in found) != sorted(levels):
+            raise RecordError(f"{folder} printed {len(found)} levels, its name holds {len(levels)}")
+        rows += [(match["corner"], float(level), float(transistors), float(model)) for level, transistors, model in found]
     if not rows:
         raise RecordError(f"no staircase runs under {spec}")
     return rows
