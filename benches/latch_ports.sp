@@ -37,24 +37,27 @@ Xlatch tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 t
 Xarm arm arm_drive vddl 0 sg13g2_buf_1
 Xrst tdc_rst rst_drive vddl 0 sg13g2_buf_1
 Xbclk lclk cnt_clk vddl 0 sg13g2_buf_1
-Xba la qa vddl 0 sg13g2_buf_1
-Xbb lb qb vddl 0 sg13g2_buf_1
-Xb16 l16 q16 vddl 0 sg13g2_buf_1
-Xb15 l15 q15 vddl 0 sg13g2_buf_1
-Xb14 l14 q14 vddl 0 sg13g2_buf_1
-Xb13 l13 q13 vddl 0 sg13g2_buf_1
-Xb12 l12 q12 vddl 0 sg13g2_buf_1
-Xb11 l11 q11 vddl 0 sg13g2_buf_1
-Xb10 l10 q10 vddl 0 sg13g2_buf_1
-Xb9 l9 q9 vddl 0 sg13g2_buf_1
-Xb8 l8 q8 vddl 0 sg13g2_buf_1
-Xb7 l7 q7 vddl 0 sg13g2_buf_1
-Xb6 l6 q6 vddl 0 sg13g2_buf_1
-Xb5 l5 q5 vddl 0 sg13g2_buf_1
-Xb4 l4 q4 vddl 0 sg13g2_buf_1
-Xb3 l3 q3 vddl 0 sg13g2_buf_1
-Xb2 l2 q2 vddl 0 sg13g2_buf_1
-Xb1 l1 q1 vddl 0 sg13g2_buf_1
+
+* LOGIC INPUT LOADS
+* Pin A of sg13g2_buf_1, the flow's buffer at every input port (kit Liberty, up to 2.66 fF)
+Cqa qa 0 2.6f
+Cqb qb 0 2.6f
+Cq16 q16 0 2.6f
+Cq15 q15 0 2.6f
+Cq14 q14 0 2.6f
+Cq13 q13 0 2.6f
+Cq12 q12 0 2.6f
+Cq11 q11 0 2.6f
+Cq10 q10 0 2.6f
+Cq9 q9 0 2.6f
+Cq8 q8 0 2.6f
+Cq7 q7 0 2.6f
+Cq6 q6 0 2.6f
+Cq5 q5 0 2.6f
+Cq4 q4 0 2.6f
+Cq3 q3 0 2.6f
+Cq2 q2 0 2.6f
+Cq1 q1 0 2.6f
 
 * reltol 1e-3 and a 100 ps step limit, as in the edge testbench's short conversions.
 .options method=gear reltol=1e-3

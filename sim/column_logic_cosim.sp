@@ -1,30 +1,32 @@
 .subckt column_logic_cosim cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 tdc_rst arm d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid flag over_range vddd vssd supply={vddl}
 
-* INPUT BUFFERS
-Xin_row_sync row_sync_buffered row_sync vddd vssd sg13g2_buf_1
-Xin_rst_n rst_n_buffered rst_n vddd vssd sg13g2_buf_1
-Xin_qa qa_buffered qa vddd vssd sg13g2_buf_1
-Xin_qb qb_buffered qb vddd vssd sg13g2_buf_1
-Xin_q16 q16_buffered q16 vddd vssd sg13g2_buf_1
-Xin_q15 q15_buffered q15 vddd vssd sg13g2_buf_1
-Xin_q14 q14_buffered q14 vddd vssd sg13g2_buf_1
-Xin_q13 q13_buffered q13 vddd vssd sg13g2_buf_1
-Xin_q12 q12_buffered q12 vddd vssd sg13g2_buf_1
-Xin_q11 q11_buffered q11 vddd vssd sg13g2_buf_1
-Xin_q10 q10_buffered q10 vddd vssd sg13g2_buf_1
-Xin_q9 q9_buffered q9 vddd vssd sg13g2_buf_1
-Xin_q8 q8_buffered q8 vddd vssd sg13g2_buf_1
-Xin_q7 q7_buffered q7 vddd vssd sg13g2_buf_1
-Xin_q6 q6_buffered q6 vddd vssd sg13g2_buf_1
-Xin_q5 q5_buffered q5 vddd vssd sg13g2_buf_1
-Xin_q4 q4_buffered q4 vddd vssd sg13g2_buf_1
-Xin_q3 q3_buffered q3 vddd vssd sg13g2_buf_1
-Xin_q2 q2_buffered q2 vddd vssd sg13g2_buf_1
-Xin_q1 q1_buffered q1 vddd vssd sg13g2_buf_1
+* INPUT PIN LOADS
+* Pin A of sg13g2_buf_1, the cell that the flow places at every input port but the clock (kit
+* Liberty: 2.12 to 2.45 fF over the corners, rise_capacitance_range up to 2.66 fF).
+Cin_row_sync row_sync vssd 2.6f
+Cin_rst_n rst_n vssd 2.6f
+Cin_qa qa vssd 2.6f
+Cin_qb qb vssd 2.6f
+Cin_q16 q16 vssd 2.6f
+Cin_q15 q15 vssd 2.6f
+Cin_q14 q14 vssd 2.6f
+Cin_q13 q13 vssd 2.6f
+Cin_q12 q12 vssd 2.6f
+Cin_q11 q11 vssd 2.6f
+Cin_q10 q10 vssd 2.6f
+Cin_q9 q9 vssd 2.6f
+Cin_q8 q8 vssd 2.6f
+Cin_q7 q7 vssd 2.6f
+Cin_q6 q6 vssd 2.6f
+Cin_q5 q5 vssd 2.6f
+Cin_q4 q4 vssd 2.6f
+Cin_q3 q3 vssd 2.6f
+Cin_q2 q2 vssd 2.6f
+Cin_q1 q1 vssd 2.6f
 
 * COUNTER CLOCK
 * The registers take CNT_CLK as digital events 40 ps after the analog clock's mid-supply crossings,
-* about the input buffer's delay, written beside the deck from its own clock source by
+* about one kit buffer's delay at tt, written beside the deck from its own clock source by
 * benches/clock.py. Bridging the analog clock at each of its edges cost a quarter of a row's time
 * points. The analog CNT_CLK still drives the stop generator, and qa's hold against a later routed
 * clock is the flow's check.
@@ -33,7 +35,7 @@ Aclock [cnt_clk_digital] counter_clock
 
 * INPUT BRIDGES
 * Both thresholds sit at half the supply, so no input is ever unknown.
-Ainputs [row_sync_buffered rst_n_buffered qa_buffered qb_buffered q16_buffered q15_buffered q14_buffered q13_buffered q12_buffered q11_buffered q10_buffered q9_buffered q8_buffered q7_buffered q6_buffered q5_buffered q4_buffered q3_buffered q2_buffered q1_buffered]
+Ainputs [row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1]
 + [row_sync_digital rst_n_digital qa_digital qb_digital q16_digital q15_digital q14_digital q13_digital q12_digital q11_digital q10_digital q9_digital q8_digital q7_digital q6_digital q5_digital q4_digital q3_digital q2_digital q1_digital] logic_in
 .model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=1p fall_delay=1p
 

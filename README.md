@@ -154,7 +154,7 @@ and `signoff`. `.ci/run` installs the Python packages and checks that the rest i
 | tap_latches | cells/tap_latches.sp | sg13_lv, rppd | tap16 ... tap1 start arm tdc_rst cnt_clk cnt_clkb q16 ... q1 qa qb vddl vssa |
 | column | cells/column.sp | the five cells above | ramp pix vcm_ref az1 az1b az2 az2b ibias vctrl cnt_clk cnt_clkb arm tdc_rst q16 ... q1 qa qb out start vdda vddl vssa |
 | column_logic | rtl/column_logic.sv | SystemVerilog | cnt_clk rst_n row_sync qa qb q[16:1] tdc_rst arm dout[10:0] valid flag over_range |
-| column_logic_cosim | sim/column_logic_cosim.sp | kit buffers, XSPICE bridges, a d_source clock, d_cosim | cnt_clk row_sync rst_n qa qb q16 ... q1 tdc_rst arm d10 ... d0 valid flag over_range vddd vssd |
+| column_logic_cosim | sim/column_logic_cosim.sp | input pin loads, kit buffers on arm and tdc_rst, XSPICE bridges, a d_source clock, d_cosim | cnt_clk row_sync rst_n qa qb q16 ... q1 tdc_rst arm d10 ... d0 valid flag over_range vddd vssd |
 | error model | model/column_model.py | Python | block parameters from benches/model.py |
 
 The delay chain is drawn by `layout/delay_chain.py` (gdstk) as a strip 8.0 um wide and 96.2 um tall
@@ -168,12 +168,13 @@ along the 16 latches. Every testbench that holds the chain simulates its extract
 ![Delay chain layout, bottom at the left](doc/delay_chain_layout.png)
 
 Against the plan's port list, the column logic has an active-low asynchronous reset (rst_n), and
-`column.sp` brings out `out` and `start` for the testbenches. Every logic input but CNT_CLK enters its
-bridge through an sg13g2_buf_1, and tdc_rst and arm leave through one, so each analog block drives a
-real load. The co-simulated registers take CNT_CLK as d_source events 40 ps after the analog clock
-source's mid-supply crossings, which `benches/clock.py` writes beside each deck from the deck's own
-clock line, while the analog CNT_CLK and CNT_CLKb drive the stop generator through 100 Ohm. The
-logic's outputs follow their clock edge by 500 ps, about a routed clock tree and flip-flop.
+`column.sp` brings out `out` and `start` for the testbenches. Every logic input but CNT_CLK is loaded
+with 2.6 fF, pin A of the sg13g2_buf_1 that the flow places at each input port, and tdc_rst and arm
+leave through an sg13g2_buf_1, so each analog block drives a real load. The co-simulated registers
+take CNT_CLK as d_source events 40 ps after the analog clock source's mid-supply crossings, which
+`benches/clock.py` writes beside each deck from the deck's own clock line, while the analog CNT_CLK
+and CNT_CLKb drive the stop generator through 100 Ohm. The logic's outputs follow their clock edge by
+500 ps, about a routed clock tree and flip-flop.
 
 The bench supplies the ramp, the pixel, both clocks, row_sync, az1 and az2 (with their complements),
 ibias (0.5 uA from vdda, counted in the column power) and vctrl. vctrl comes through 1 kOhm and a
@@ -192,7 +193,7 @@ ramp and pixel driver impedances must match, as the design notes explain under C
 | autozero | benches/autozero.sp | sampler and comparator from the previous row's flipped state | settle_error_uv, hysteresis_uv |
 | stability | benches/stability.sp | each auto-zero loop opened at its switch, Middlebrook injections | phase_margin_deg |
 | noise | benches/noise.sp | sampler and comparator at the trip point, .noise | input_noise_uv |
-| chain | benches/chain.sp through benches/trim.py | down-shifter, chain, latch load and the logic's input buffers at the trimmed vctrl | inl_ps, span_ns, trim_span_ns |
+| chain | benches/chain.sp through benches/trim.py | down-shifter, chain, latch load and the logic's input pin loads at the trimmed vctrl | inl_ps, span_ns, trim_span_ns |
 | edge | benches/edge.py | down-shifter, chain, latches and logic, flips 50 ps before each clock | code_error_lsb |
 | model | benches/model.py | trim, front-end runs of the column at three levels, stop generator runs, .noise, then the model over 4096 rows | sndr_db, sndr_worst_reset_db, enob, sfdr_db, inl_lsb, dnl_lsb |
 | staircase | benches/staircase.py | the column row beside the noiseless model from its own block runs | agreement_lsb |

@@ -344,3 +344,42 @@ inflates every figure by up to about a fifth.
   signal conversion never rises through 1.65'. Such a row now reads as the logic reports it
   (over_range 1, dout 2047 - D_rst) and prints signal_flip = 0 and signal_stop = 0 in place of the
   signal conversion's figures (level 2000 at tt: over_range 1, code 1941, d_rst 106).
+
+### Logic inputs as pin loads
+
+The logic's inputs (row_sync, rst_n, qa, qb and q<16:1>) were loaded by an sg13g2_buf_1 each in the
+co-simulation wrapper, and qa, qb and q<16:1> by 18 more in the chain testbench. Each is now a
+2.6 fF capacitor, pin A of the sg13g2_buf_1 that the flow places at every input port but the clock
+(2.12 to 2.45 fF in the kit's Liberty, rise_capacitance_range up to 2.66 fF). The short-conversion
+decks of the edge and flow testbenches load qa, qb and q<16:1> the same way. They keep the kit
+buffers that drive arm and tdc_rst and the one that loads CNT_CLK, because the clock enters through
+the clock tree and not through a port buffer.
+
+The figures are hand runs of the column testbench, level 1024, schematic blocks with the extracted
+chain, on the development machine. Each pair ran side by side while other simulations shared the
+machine. The pairs marked "with trim" ran through `signoff sim` with their own trim, and their CPU is
+the whole command's (trim and row). The pairs marked "row" reran the row decks alone at the buffered
+pair's vctrl. CPU is user and system time from /usr/bin/time. Differences are taken against the
+buffered row of the same pair over both flips, chain starts, tap 16 crossings and stops.
+
+| Variant | Corner | vctrl (V) | Points | CPU (s) | Largest difference (ps) | Event | Code |
+|---|---|---|---|---|---|---|---|
+| buffers, with trim | tt | 0.6248 | 22,786 | 496 | | | 1024 |
+| pin loads, with trim | tt | 0.6244 | 20,996 | 376 | 16.8 | tap 16, signal | 1024 |
+| buffers, row | tt | 0.6248 | 22,786 | 389 | | | 1024 |
+| pin loads, row | tt | 0.6248 | 20,924 | 276 | 3.2 | stop, reset | 1024 |
+| buffers, with trim | ss_cold | 0.7101 | 23,120 | 544 | | | 1024 |
+| pin loads, with trim | ss_cold | 0.7094 | 20,866 | 410 | 18.1 | tap 16, reset | 1024 |
+| buffers, row | ss_cold | 0.7101 | 23,120 | 468 | | | 1024 |
+| pin loads, row | ss_cold | 0.7101 | 20,865 | 371 | 6.1 | stop, reset | 1024 |
+
+At one vctrl the pin loads save 8 to 10 % of the row's points and 21 to 29 % of its CPU, and the
+code is the same. The stops come 3.2 ps (tt) and 6.1 ps (ss_cold) later, tap 16 moves by at most
+5.9 ps, and the flips and chain starts by at most 0.3 ps. With the trim, tap 16 comes 13 to 18 ps later,
+because the trim lands 0.45 mV (tt) and 0.73 mV (ss_cold) lower. At tt and reltol 1e-4 the chain
+testbench reads the span 16 to 20 ps shorter with the pin loads at one vctrl. At reltol 1e-5 both
+loads give 8.061 ns within 1.1 ps, so the shift comes from the solver and not from the load, and the
+span at 1e-4 is 45 to 63 ps short of it (hand runs of the chain testbench at tt, vctrl 0.6244 V).
+
+The chain testbench at tt (`signoff sim`, the pair side by side) moved from span_ns 7.9962 to 7.9970,
+trim_span_ns 7.9963 to 7.9970 and inl_ps 23.7 to 24.3, and its CPU fell from 144 to 101 s.
