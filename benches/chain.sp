@@ -2,7 +2,10 @@ Delay chain span and integral error, loaded by the tap latches
 
 * SUPPLIES AND BIAS
 * The supply ramps from zero so that the operating point is trivial at every corner. The start edge
-* waits 20 ns, for the mirror leg to settle and for the power-up state to clear stage by stage.
+* waits 17 ns, for the mirror leg to settle and for the power-up state to clear stage by stage. At the
+* trim's first vctrl the last stage clears by 16 ns at every corner and crossing (latest at ss and
+* 85 C), and any start from 14 ns gives the span and integral error of a 20 ns wait within 1 ps at tt
+* and ss_cold (reltol 1e-5, 20 ps steps).
 Vvddl vddl 0 pwl(0 0 1n {vddl})
 Vctrl vctrl_src 0 {vctrl_set}
 Rctrl vctrl_src vctrl 1k
@@ -14,7 +17,7 @@ XCctrl vctrl 0 cap_cmim w=20u l=20u
 * The down-shifter makes start from a 2 ns comparator edge on the 3.3 V supply, through the output
 * stage's resistance.
 Vvdda vdda 0 pwl(0 0 1n {vdd})
-Vin in_src 0 pwl(0 0 20n 0 22n {vdd} 32n {vdd} 34n 0)
+Vin in_src 0 pwl(0 0 17n 0 19n {vdd} 29n {vdd} 31n 0)
 Rin in_src in 5k
 Xds in start vddl 0 downshifter
 
@@ -53,7 +56,7 @@ save start xchain.rstop tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 
 * TAP TIMES
 * The run goes on 26 ns past the falling start, the time that the row leaves for clearing.
-tran 100p 60n
+tran 100p 57n
 set wr_singlescale
 set wr_vecnames
 wrdata chain_row.txt v(start) v(xchain.rstop) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8)

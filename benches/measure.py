@@ -385,8 +385,11 @@ def noise_run(folder):
 
 # DELAY CHAIN
 
-CHAIN_FROM = 19.5e-9  # after the supply and the mirror leg settle, before the start edge
-CLEAR_FROM = 31e-9  # after start falls
+# The trim halts its runs on a time condition, which adds a breakpoint there. CHAIN_FROM therefore sits
+# on the first corner of the start source, already a breakpoint, or the halted runs would step other
+# times than the chain testbench's own run and read another span.
+CHAIN_FROM = 17e-9
+CLEAR_FROM = 28e-9  # after the chain spans, before start falls
 TAPS_IN_CHAIN = 16
 
 

@@ -91,8 +91,8 @@ and Q4 belong to the fast row).
        with 2.97 and 1.08 V and 85 C they took the -40 C values, and the edge testbench read 1.59 and
        1.61 LSB.
      - breaks edge_codes at a crossing
-     - The column, spread, chain and edge testbenches are commands that search vctrl in five steps on
-       the nominal chain with its latch load at the corner being run. The edge testbench reads the
+     - The column, spread, chain and edge testbenches are commands that search vctrl in three runs
+       from the stage-delay table on the nominal chain with its latch load at the corner being run. The edge testbench reads the
        down-shifter delay in a short run at the corner and places its flips 50 ps before the edges.
      - the row edge_codes_slow_hot of the CI configuration, and the edge testbench at the three
        corners and every crossing, printing vctrl, span and lead; 0.40 to 0.60 LSB on the extracted

@@ -55,3 +55,13 @@ def test_missing_rows_fail():
 def test_empty_output_fails():
     with pytest.raises(SystemExit):
         delay_table.stage_delays("Error: no such vector", "tt")
+
+
+def test_deck_follows_process_temperature_and_supply():
+    found = delay_table.stage_lines(delay_table.CELL.read_text())
+    text = delay_table.deck(("ss", 85, 1.08), found)
+    assert "cornerMOSlv.lib mos_ss\n" in text
+    assert "\n.temp 85\n" in text
+    assert "Vvddl vddl 0 1.08\n" in text
+    assert "v(t2)=0.54 rise=1" in text
+    assert len(delay_table.PROCESSES) * len(delay_table.TEMPERATURES) * len(delay_table.SUPPLIES) == 27

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import shutil
 import sys
 
@@ -281,11 +282,12 @@ def test_trim_measures_the_column_and_chain_decks_only(tmp_path):
 
 
 # DELAY CHAIN
-# start rises at 20 ns and falls at 32 ns, the chain input 0.3 ns after start, taps every 0.5 ns
-# after it except tap 5, 40 ps late, and tap 16 clears 4 ns after start falls.
+# start rises at 18 ns and falls at 30 ns, 1 ns after the corners of the chain testbench's start source,
+# the chain input 0.3 ns after start, taps every 0.5 ns after it except tap 5, 40 ps late, and tap 16
+# clears 4 ns after start falls.
 
 CHAIN_VDDL = 1.2
-CHAIN_TIME = np.arange(0, 60e-9 + 1e-15, 10e-12)
+CHAIN_TIME = np.arange(0, 57e-9 + 1e-15, 10e-12)
 
 
 def edge_wave(rise, fall=None):
@@ -296,17 +298,26 @@ def edge_wave(rise, fall=None):
     return wave * CHAIN_VDDL
 
 
-def chain_row(tap_times, clear=36e-9):
-    row = {"time": CHAIN_TIME, "v(start)": edge_wave(20e-9, 32e-9), "v(xchain.rstop)": edge_wave(20.3e-9, 32.2e-9)}
+def chain_row(tap_times, clear=34e-9):
+    row = {"time": CHAIN_TIME, "v(start)": edge_wave(18e-9, 30e-9), "v(xchain.rstop)": edge_wave(18.3e-9, 30.2e-9)}
     for tap, time in enumerate(tap_times, start=1):
-        row[f"v(tap{tap})"] = edge_wave(time, clear if tap == 16 else 33e-9)
+        row[f"v(tap{tap})"] = edge_wave(time, clear if tap == 16 else 31e-9)
     return measure.Table("chain_row.txt", row)
 
 
 def chain_taps():
-    times = [20.3e-9 + 0.5e-9 * tap for tap in range(1, 17)]
+    times = [18.3e-9 + 0.5e-9 * tap for tap in range(1, 17)]
     times[4] += 40e-12
     return times
+
+
+def test_chain_windows_follow_the_chain_testbench():
+    deck = (pathlib.Path(measure.__file__).parent / "chain.sp").read_text()
+    corners = re.search(r"^Vin in_src 0 pwl\(0 0 (\S+)n 0 (\S+)n \{vdd\} (\S+)n \{vdd\} (\S+)n 0\)", deck, re.M)
+    start_rise, _, start_fall, _ = (float(value) * 1e-9 for value in corners.groups())
+    assert measure.CHAIN_FROM == start_rise
+    assert measure.CLEAR_FROM == pytest.approx(start_fall - 1e-9, abs=1e-15)
+    assert start_rise + 8.5e-9 < measure.CLEAR_FROM
 
 
 def test_chain_known_run():
@@ -364,14 +375,14 @@ def test_trim_run_reads_a_halted_run(tmp_path):
     times[15] += 0.3e-9
     row = dict(chain_row(times))
     row["v(tap16)"] = np.maximum(row["v(tap16)"], edge_wave(2e-9, 12e-9))
-    write_chain_run(tmp_path, row, 28.7e-9)
+    write_chain_run(tmp_path, row, 26.7e-9)
     assert measure.trim_run(tmp_path) == pytest.approx(8.3, abs=1e-4)
     with pytest.raises(measure.MeasurementError):
         measure.chain_run(tmp_path)
 
 
 def test_trim_run_of_a_chain_slower_than_its_run(tmp_path):
-    write_chain_run(tmp_path, dict(chain_row(chain_taps())), 28.0e-9)
+    write_chain_run(tmp_path, dict(chain_row(chain_taps())), 26.0e-9)
     assert measure.trim_run(tmp_path) is None
 
 

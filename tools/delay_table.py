@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Stage delay of the delay chain against vctrl at tt, ss_cold and ff_hot, written to tables/delay_stage.csv."""
+"""Stage delay of the delay chain against vctrl over process, temperature and vddl, written to tables/delay_stage.csv."""
+import argparse
 import csv
 import os
 import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,11 +15,11 @@ CELL = ROOT / "cells" / "delay_chain.sp"
 TABLE = ROOT / "tables" / "delay_stage.csv"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
-CORNERS = {
-    "tt": ("tt", 27, 1.2),
-    "ss_cold": ("ss", -40, 1.08),
-    "ff_hot": ("ff", 85, 1.32),
-}
+# The trim starts from this table at every corner and crossing, so it spans the specification's
+# whole grid rather than the three corners.
+PROCESSES = ("tt", "ss", "ff")
+TEMPERATURES = (-40, 27, 85)  # C
+SUPPLIES = (1.08, 1.2, 1.32)  # V, vddl
 VCTRL = [0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.05]
 STAGE_DEVICES = ["XMPS1", "XMP1", "XMN1", "XMNS1", "XMPR1", "XMNR1", "XMNBIAS", "XMPBIAS"]
 LATCH_INPUT = {"p": "0.3u", "n": "0.15u"}  # tap load of one C2MOS latch input
@@ -53,9 +55,9 @@ def stage(found, k, inp, out):
     return lines
 
 
-def deck(corner, found):
-    process, temp, vddl = CORNERS[corner]
-    body = [f"delay stage table at {corner}",
+def deck(point, found):
+    process, temp, vddl = point
+    body = [f"delay stage table at {label(point)}",
             f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
             f".temp {temp}",
             ".options method=gear reltol=1e-4",
@@ -90,7 +92,7 @@ def deck(corner, found):
     return "\n".join(body)
 
 
-def stage_delays(text, corner):
+def stage_delays(text, where):
     """Rows of (vctrl, rise, fall, leg current) from the deck's output, the delays taken from t2 to t3."""
     rows = []
     for line in text.splitlines():
@@ -99,25 +101,31 @@ def stage_delays(text, corner):
             try:
                 vc, tr2, tr3, tf2, tf3, ileg = (float(f) for f in fields)
             except ValueError:
-                raise SystemExit(f"delay_table: unreadable result at {corner}: {line}")
+                raise SystemExit(f"delay_table: unreadable result at {where}: {line}")
             rise = tr3 - tr2 if min(tr2, tr3) > 0 else None
             fall = tf3 - tf2 if min(tf2, tf3) > 0 else None
             rows.append((vc, rise, fall, -ileg))
     if len(rows) != len(VCTRL) or all(row[1] is None for row in rows):
-        raise SystemExit(f"delay_table: {len(rows)} of {len(VCTRL)} results at {corner}")
+        raise SystemExit(f"delay_table: {len(rows)} of {len(VCTRL)} results at {where}")
     return rows
 
 
-def run(corner, found, work):
-    path = Path(work) / f"stage_{corner}.sp"
-    path.write_text(deck(corner, found))
-    init = Path(work) / ".spiceinit"
-    init.write_text("".join(f"osdi {MODELS}/osdi/{o}.osdi\n" for o in ("psp103", "psp103_nqs")))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+def label(point):
+    process, temp, vddl = point
+    return f"{process} {temp} C {vddl} V"
+
+
+def run(point, found, work):
+    process, temp, vddl = point
+    folder = Path(work) / f"{process}_{temp}_{vddl}"
+    folder.mkdir()
+    (folder / "stage.sp").write_text(deck(point, found))
+    (folder / ".spiceinit").write_text("".join(f"osdi {MODELS}/osdi/{o}.osdi\n" for o in ("psp103", "psp103_nqs")))
+    result = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
-        raise SystemExit(f"delay_table: ngspice failed at {corner}")
-    return stage_delays(result.stdout, corner)
+        raise SystemExit(f"delay_table: ngspice failed at {label(point)}")
+    return stage_delays(result.stdout, label(point))
 
 
 def picoseconds(value):
@@ -125,17 +133,25 @@ def picoseconds(value):
     return "" if value is None else f"{value * 1e12:.1f}"
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Simulate the delay stage over vctrl and write its delay table.")
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+
     found = stage_lines(CELL.read_text())
-    with tempfile.TemporaryDirectory() as work:
-        results = {c: run(c, found, work) for c in CORNERS}
+    points = [(process, temp, vddl) for process in PROCESSES for temp in TEMPERATURES for vddl in SUPPLIES]
+    with tempfile.TemporaryDirectory() as work, ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        futures = [pool.submit(run, point, found, work) for point in points]
+        results = [future.result() for future in futures]
+
     with TABLE.open("w", newline="") as handle:
         handle.write("# generated by tools/delay_table.py from cells/delay_chain.sp; do not edit\n")
         writer = csv.writer(handle)
-        writer.writerow(["corner", "vctrl_v", "rise_ps", "fall_ps", "leg_current_ua"])
-        for corner, rows in results.items():
+        writer.writerow(["process", "temp_c", "vddl_v", "vctrl_v", "rise_ps", "fall_ps", "leg_current_ua"])
+        for (process, temp, vddl), rows in zip(points, results):
             for vc, rise, fall, current in rows:
-                writer.writerow([corner, f"{vc:.2f}", picoseconds(rise), picoseconds(fall), f"{current * 1e6:.3f}"])
+                writer.writerow([process, temp, f"{vddl:.2f}", f"{vc:.2f}", picoseconds(rise), picoseconds(fall),
+                                 f"{current * 1e6:.3f}"])
     print(f"wrote {TABLE}")
 
 

@@ -177,10 +177,13 @@ logic's outputs follow their clock edge by 500 ps, about a routed clock tree and
 
 The bench supplies the ramp, the pixel, both clocks, row_sync, az1 and az2 (with their complements),
 ibias (0.5 uA from vdda, counted in the column power) and vctrl. vctrl comes through 1 kOhm and a
-0.6 pF MIM capacitor, as from the later DLL's output filter, at the value that a five-step search
-finds at the corner being run (`benches/trim.py`). Each step runs the chain testbench itself on the
-nominal devices, halted once tap 16 has risen, so the search and the chain testbench read the span
-from the same simulation. A mismatch sample keeps the nominal chain's vctrl, as the shared DLL will. The column testbench drives the ramp
+0.6 pF MIM capacitor, as from the later DLL's output filter, at the value that a three-run search
+finds at the corner being run (`benches/trim.py`). The first run takes the vctrl at which the
+stage-delay table (`tables/delay_stage.csv`) gives 500 ps a stage at the corner's process,
+temperature and vddl, the second follows the table's slope, and the third a secant through the
+first two where they lie 4 mV apart or more. A last span more than 20 ps from 8 ns fails the testbench. Each run is the chain testbench
+itself on the nominal devices, halted once tap 16 has risen, so the search and the chain testbench
+read the span from the same simulation. A mismatch sample keeps the nominal chain's vctrl, as the shared DLL will. The column testbench drives the ramp
 and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges. The
 ramp and pixel driver impedances must match, as the design notes explain under Comparator.
 

@@ -221,7 +221,7 @@ chain, with every other block a schematic, at the corner named.
   starving gates that the stop route kicks at every start. With a 0.6 pF MIM capacitor on vctrl the
   same deck ran (106 s, 12,529 points), as did a 0.25 ns step limit (127 s) and the default chgtol
   (135 s, one code off). Every testbench that holds the chain now feeds vctrl through 1 kOhm and that
-  capacitor, the DLL's output filter, which also settles within the trim's 20 ns power-up.
+  capacitor, the DLL's output filter, which also settles within the chain testbench's 17 ns power-up.
 - **The trim search and the chain testbench disagreed at the fast corners.** At ff_hot the chain
   testbench read a span of 7.856 ns at the vctrl for which the trim search read 8.007 ns (CI on
   4bee025), and 29 and 33 ps apart at tt and ss_cold. The trim ran its own deck without the logic
@@ -344,3 +344,54 @@ inflates every figure by up to about a fifth.
   signal conversion never rises through 1.65'. Such a row now reads as the logic reports it
   (over_range 1, dout 2047 - D_rst) and prints signal_flip = 0 and signal_stop = 0 in place of the
   signal conversion's figures (level 2000 at tt: over_range 1, code 1941, d_rst 106).
+
+### Trim from the stage-delay table
+
+The vctrl search now starts from the stage-delay table instead of two fixed guesses, and takes three
+runs of the halted chain testbench in place of five. The table holds the stage's rise and fall
+delay against vctrl for the tt, ss and ff models at -40, 27 and 85 C and at vddl of 1.08, 1.2 and
+1.32 V, so every corner and crossing starts from its own entry. The first run takes the table's
+vctrl for 500 ps a stage, the second steps along the table's slope of log delay, and the third
+takes a secant through the first two spans, moved to the newest point by the table's curvature. The
+start edge of the chain testbench moved from 20 to 17 ns.
+
+Figures below come from hand runs of the chain testbench (`signoff sim ... chain --corner C --at
+temp=T`) on the development machine, extracted chain, the run before the change (78eb1ff) beside the
+run after it at each corner, with other simulations sharing the machine. Trim CPU is that of the
+trim's ngspice runs alone.
+
+| Corner | Search | vctrl (V) | Trim span (ns) | Chain span (ns) | inl_ps | Trim CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | five steps, 20 ns start | 0.6248 | 7.9963 | 7.9962 | 23.7 | 89.3 |
+| tt | three runs, 17 ns start | 0.6247 | 8.0004 | 8.0004 | 24.0 | 56.5 |
+| ss_cold | five steps, 20 ns start | 0.7101 | 7.9719 | 7.9719 | 26.9 | 104.2 |
+| ss_cold | three runs, 17 ns start | 0.7090 | 8.0026 | 8.0026 | 25.5 | 63.1 |
+| ff_hot | five steps, 20 ns start | 0.5883 | 8.0006 | 8.0006 | 14.7 | 116.1 |
+| ff_hot | three runs, 17 ns start | 0.5883 | 7.9989 | 7.9989 | 15.4 | 63.4 |
+| ss models at 85 C | three runs, 17 ns start | 0.7398 | 8.0072 | 8.0072 | 30.2 | 49.3 |
+| ff models at -40 C | three runs, 17 ns start | 0.5507 | 7.9966 | 7.9966 | 16.3 | 63.5 |
+
+- **The table reads low.** Its stage carries one latch input and none of the chain's wiring or
+  buffers, so its vctrl lies 18, 26 and 9 mV under the loaded chain's at tt, ss_cold and ff_hot,
+  46 mV at ss models and 85 C and 8 mV at ff models and -40 C. The slope step closes that to within
+  1.2 mV at four of the five, and to 4.6 mV at ss models and 85 C.
+- **The curve bends at the slow-hot crossing.** There a plain secant through the first two runs,
+  41 mV apart, ended 18.8 ps off 8 ns. With the table's curvature the third run lands 7.2 ps off.
+- **The search fails loudly.** A last span more than 20 ps from 8 ns fails the testbench. That is
+  0.04 LSB at tap 16 and four times the span's solver noise. The five-step search ended 28 ps off
+  at ss_cold and would have failed it.
+- **The power-up is set by clearing, not by waiting.** At reltol 1e-5 and 20 ps steps the span and
+  integral error stay within 0.5 ps of the 20 ns start for any start from 14 to 24 ns at tt and
+  ss_cold. At 12 ns the span moves by 1.0 ps at tt and the replica delay moves too, and at 10 ns by
+  1.9 ps. At the kept setting the span moves by up to 9 ps with the start time alone, so that
+  comparison was made at the tight setting. At the table's vctrl the last stage clears to 1 % of
+  vddl by 13.7 to 16.0 ns at the corners and crossings (latest at ss models and 85 C), and the
+  mirror leg settles within 1 mV by 14.6 to 16.6 ns. The start edge at 17 ns comes a nanosecond
+  after the latest clearing.
+- **Most of the saving is the run count.** About 340 of the 400 time points before a 20 ns start
+  are spent clearing the 16 stages, which happens at any start time. The shorter wait saves 31 to
+  37 points of 650 to 810 in a halted run (4 to 5 %), and the trim costs 37 to 45 % less CPU in all.
+- **The halt moved the trim's time steps.** The halt's time condition adds a breakpoint of its own.
+  With it at 16.5 ns the trim's last run stepped differently from the chain testbench's run, and at
+  ff_hot the two read 7.9977 and 7.9991 ns at one vctrl. The condition now sits on the start
+  source's first corner at 17 ns, already a breakpoint, and both runs step alike at every corner.
