@@ -23,7 +23,7 @@ def runs(folder, name):
     """Run folders of one bench under a signoff --out folder, each with the figures its command printed."""
     found = {}
     for log in sorted(pathlib.Path(folder).glob(f"**/spec/{name}/*/command.log")):
-        figures = trim.figures(log.read_text())
+        figures = simulation.figures(log.read_text())
         if not figures:
             raise SystemExit(f"edge_record: {log} holds no figures")
         found[log.parent.name] = (log.parent, figures)
@@ -155,7 +155,7 @@ def mismatch_record(folder):
             failed.append(where)
             out.append(f"| {label} | failed: {reason.removeprefix('error: ')} | | | | | |")
             continue
-        figures = trim.figures(text)
+        figures = simulation.figures(text)
         if "_sample_" in where:
             read.append((where, errors))
         out.append(f"| {label} | {need(figures, 'vctrl_v', where):.4f} | {errors[0]:.3f} | {errors[1]:.3f} "
