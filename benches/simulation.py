@@ -160,12 +160,16 @@ def printed(log):
 
 # A DECK ALONE
 
+def bench_inputs():
+    """The run folder, the corner's header text and the cells' netlist that signoff gives a command."""
+    return (pathlib.Path(os.environ["SIGNOFF_DIR"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            os.environ["SIGNOFF_NETLIST"])
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: simulation.py DECK")
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = bench_inputs()
 
     try:
         log, row = run_deck(folder, argv[1], header, netlist, {})

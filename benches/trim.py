@@ -171,9 +171,7 @@ def trim(folder, header, netlist):
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: trim.py DECK")
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = simulation.bench_inputs()
 
     try:
         before = simulation.simulations_cpu_seconds()
