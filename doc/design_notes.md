@@ -434,3 +434,45 @@ trim's ngspice runs alone.
   With it at 16.5 ns the trim's last run stepped differently from the chain testbench's run, and at
   ff_hot the two read 7.9977 and 7.9991 ns at one vctrl. The condition now sits on the start
   source's first corner at 17 ns, already a breakpoint, and both runs step alike at every corner.
+
+### Staircase once per corner
+
+The staircase now runs once per corner. It trims vctrl once, builds the noiseless model from the
+model testbench's own block runs (front-end runs at 48, 944 and 1840 LSB and the proven arm window
+search, benches/model.py block_runs), and converts its 16 levels one after another with the column
+testbench's deck at that vctrl. Each level prints one line with the transistors' and the model's
+code beside its agreement_lsb.
+
+- **The string parameter reached the corner's header.** signoff writes `.param levels=0 1800` into
+  the header of a run with a string parameter, and ngspice stopped on it in the first trim run
+  ('Misplaced operator', hand run of `signoff sim ... staircase --corner tt --at "levels=0 1800"`).
+  The staircase drops that line from the header before it builds any deck.
+- **Two levels at tt ran end to end.** The hand run above read level 0 as 0 and level 1800 as 1800
+  on transistors and in the model, with the input buffers still in place: 530.8 s of CPU in the
+  model's block runs (three front-end runs of 69 to 100 s, placement and seven arm window runs of 29
+  to 41 s) and 337 s a row, on the development machine while other simulations shared it.
+- **Back-to-back rows were measured and not kept.** One transient of three rows (levels 0, 960 and
+  1800, rows 2720 ns apart, each row's code read on the next row's first edge) kept 59,238 time
+  points and took 892 s of CPU, and 920 s with the levels in the reverse order. The same rows run one
+  after another kept 22,127, 22,828 and 22,885 points and took 311, 393 and 376 s, so the
+  back-to-back run saves about 13 % of the points and 17 % of the CPU, the 160 ns prefix of each
+  separate row most of it. Both orders read the same codes as the separate rows, with every code
+  error 0. The reset conversion's trip delay follows the row before (44.64 ns in the first row after
+  the prefix, 44.30 ns after a row at 960 LSB), the row-to-row memory that the design review lists as
+  D10. We keep the rows one after another, because one failed transient would lose every level of
+  the corner and print none, where a failed separate row stops the run with the levels before it
+  printed, and each row then starts from the same state as the column testbench's rows. These are
+  hand runs at tt and vctrl 0.6248 V with the input buffers in place (schematic blocks, extracted
+  chain), with other simulations sharing the machine.
+
+### CPU of the short decks
+
+The autozero, stability and noise testbenches were plain decks, and tools/ci_cpu.py took their cost
+from ngspice's 'Total analysis time', which is wall-clock time. ngspice's rusage gives no CPU figure
+here, and a control block cannot read its own process's CPU either, because ngspice joins a shell
+line's words with single spaces, drops their quotes and substitutes environment variables in it.
+The three decks now run through benches/simulation.py as commands, which prints bench_cpu_s from
+getrusage as every other testbench does, and ci_cpu.py fails a run that gives no such figure. The
+figures are unchanged (hand runs at tt: settle_error_uv 66.849, phase_margin_deg 94.25 and 102.55,
+input_noise_uv 93.432). The autozero testbench with its hysteresis sweeps takes 25.8 s of CPU at tt,
+where the analysis time that it printed last read 3.9 s or less.
