@@ -182,9 +182,10 @@ ibias (0.5 uA from vdda, counted in the column power) and vctrl. vctrl comes thr
 finds at the corner being run (`benches/trim.py`). The first run takes the vctrl at which the
 stage-delay table (`tables/delay_stage.csv`) gives 500 ps a stage at the corner's process,
 temperature and vddl, the second follows the table's slope, and the third a secant through the
-first two where they lie 4 mV apart or more. A last span more than 20 ps from 8 ns fails the testbench. Each run is the chain testbench
-itself on the nominal devices, halted once tap 16 has risen, so the search and the chain testbench
-read the span from the same simulation. A mismatch sample keeps the nominal chain's vctrl, as the shared DLL will. The column testbench drives the ramp
+first two where they lie 4 mV apart or more. A last span more than 20 ps from 8 ns fails the
+testbench. Each run is the chain testbench itself on the nominal devices, halted once tap 16 has
+risen, so the search and the chain testbench read the span from the same simulation. A mismatch
+sample keeps the nominal chain's vctrl, as the shared DLL will. The column testbench drives the ramp
 and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges. The
 ramp and pixel driver impedances must match, as the design notes explain under Comparator.
 
@@ -193,13 +194,13 @@ ramp and pixel driver impedances must match, as the design notes explain under C
 | Testbench | File | What it holds | Main figures |
 |---|---|---|---|
 | column, spread | benches/column.sp through benches/trim.py | the whole column and the logic in d_cosim, one CDS row | code_error_lsb, analog_power_uw, code_lsb and flip_ps |
-| autozero | benches/autozero.sp | sampler and comparator from the previous row's flipped state | settle_error_uv, hysteresis_uv |
-| stability | benches/stability.sp | each auto-zero loop opened at its switch, Middlebrook injections | phase_margin_deg |
-| noise | benches/noise.sp | sampler and comparator at the trip point, .noise | input_noise_uv |
+| autozero | benches/autozero.sp through benches/simulation.py | sampler and comparator from the previous row's flipped state | settle_error_uv, hysteresis_uv |
+| stability | benches/stability.sp through benches/simulation.py | each auto-zero loop opened at its switch, Middlebrook injections | phase_margin_deg |
+| noise | benches/noise.sp through benches/simulation.py | sampler and comparator at the trip point, .noise | input_noise_uv |
 | chain | benches/chain.sp through benches/trim.py | down-shifter, chain, latch load and the logic's input pin loads at the trimmed vctrl | inl_ps, span_ns, trim_span_ns |
 | edge | benches/edge.py | down-shifter, chain, latches and logic, flips 50 ps before each clock | code_error_lsb |
 | model | benches/model.py | trim, front-end runs of the column at three levels, stop generator runs, .noise, then the model over 4096 rows | sndr_db, sndr_worst_reset_db, enob, sfdr_db, inl_lsb, dnl_lsb |
-| staircase | benches/staircase.py | the column row beside the noiseless model from its own block runs | agreement_lsb |
+| staircase | benches/staircase.py, once per corner | trim, the model testbench's block runs for the noiseless model, then the column row at each of the 16 levels | agreement_lsb, one line a level with both codes |
 | logic | benches/logic.py | Icarus on rtl/column_logic.sv with vectors from the model, and a reset test | failures, unknown_outputs |
 | flow | benches/flow.py | tap_latches port delays at ss_cold and ff_hot, then the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, route_violations |
 
@@ -208,6 +209,11 @@ benches/measure.py on the vectors that each deck writes. The edge decks keep the
 block, and tests/test_edge_decks.py runs those lines on sources with known crossings. The model
 testbench reads the front-end runs' crossings in benches/model.py. Each measurement has a pytest case
 with a known answer.
+
+Every testbench is a command. `benches/simulation.py` is their run harness: it assembles a deck
+behind the corner's header and cells, writes out the project's own .include files, runs ngspice,
+reads the printed figures and reports the CPU of the command and its simulations from getrusage
+(bench_cpu_s). `benches/trim.py` holds the vctrl search and runs a deck at the vctrl that it finds.
 
 ## Documents
 
