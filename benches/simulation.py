@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 
 import clock
 import measure
@@ -15,6 +16,10 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEAF_CELLS = ("sampler", "comparator", "downshifter", "delay_chain", "tap_latches")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+RUNS_CPU = []  # (folder, CPU seconds) of every simulation run by this command
+RUNS_LOCK = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -103,12 +108,24 @@ def simulate(folder, name, text):
         clock.prepare(folder, deck.read_text())
     except clock.ClockError as failure:
         raise SimulationError(str(failure)) from None
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or FAILURE.search(log):
+    path = folder / f"{name}.log"
+    with open(path, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with RUNS_LOCK:
+        RUNS_CPU.append((folder.resolve(), usage.ru_utime + usage.ru_stime))
+    log = path.read_text()
+    if process.returncode != 0 or FAILURE.search(log):
         raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
     return log
+
+
+def cpu_under(folder):
+    """CPU seconds of the simulations that this command has run in folder or below it."""
+    folder = pathlib.Path(folder).resolve()
+    with RUNS_LOCK:
+        return sum(cpu for where, cpu in RUNS_CPU if where == folder or folder in where.parents)
 
 
 def absent(netlist_text, names=LEAF_CELLS):

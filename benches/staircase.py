@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -14,6 +15,9 @@ trim = model.trim
 COLUMN_DECK = "benches/column.sp"
 LEVELS = re.compile(r"^\s*\d+(\s+\d+)*\s*$")
 POINT = "level {level}: transistors {transistors}, model {model}"
+# The corner's run sets the CI's critical path: its 16 rows one after another took about seven
+# minutes each at ss_cold on a loaded eight-core machine, two hours with the model's block runs.
+ROWS_AT_ONCE = 2
 POINT_LINE = re.compile(r"^level (\d+): transistors (-?\d+), model (-?\d+)$")
 
 
@@ -60,6 +64,30 @@ def transistor_code(folder, header, netlist, vctrl, level):
     return int(code)
 
 
+def convert(levels, row, build, workers=None):
+    """Builds the model and converts every level, the model build first and the rows after it,
+    at most ROWS_AT_ONCE at a time. Yields (level, transistor code, model code) in the order of
+    levels. A failed row stops the rows not yet started, yields the levels that ran, then raises."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers or ROWS_AT_ONCE)
+    try:
+        column = pool.submit(build)
+        rows = [(level, pool.submit(row, level)) for level in levels]
+        column = column.result()
+        failure = None
+        for level, future in rows:
+            try:
+                transistors = future.result()
+            except Exception as found:  # noqa: BLE001 (kept and raised once the rows that ran are out)
+                failure = failure or found
+                pool.shutdown(wait=True, cancel_futures=True)
+                continue
+            yield level, transistors, model_code(column, level)
+        if failure:
+            raise failure
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = without_levels(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
@@ -74,24 +102,23 @@ def main():
         print(f"vctrl_v = {vctrl:.6f}")
         print(f"trim_span_ns = {span:.4f}", flush=True)
 
-        # NOISELESS MODEL
-        trim_cpu = simulation.simulations_cpu_seconds()
-        trips, stops = model.block_runs(folder / "blocks", header, netlist, vctrl, vdd)
-        column = column_model.column_from(model.parameters(trips, stops, 0.0))
-        blocks_cpu = simulation.simulations_cpu_seconds() - trim_cpu
-        print(f"model_blocks_cpu_s = {blocks_cpu:.1f}", flush=True)
+        def build():
+            trips, stops = model.block_runs(folder / "blocks", header, netlist, vctrl, vdd)
+            return column_model.column_from(model.parameters(trips, stops, 0.0))
 
-        # ROWS
-        for level in levels:
-            transistors = transistor_code(folder / f"level_{level}", header, netlist, vctrl, level)
-            code = model_code(column, level)
+        def row(level):
+            return transistor_code(folder / f"level_{level}", header, netlist, vctrl, level)
+
+        for level, transistors, code in convert(levels, row, build):
             print(POINT.format(level=level, transistors=transistors, model=code))
             print(f"agreement_lsb = {abs(code - transistors)}", flush=True)
     except (simulation.SimulationError, measure.MeasurementError, column_model.ParameterError, ValueError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         return 1
 
-    print(f"rows_cpu_s = {simulation.simulations_cpu_seconds() - trim_cpu - blocks_cpu:.1f}")
+    print(f"trim_cpu_s = {simulation.cpu_under(folder / 'trim'):.1f}")
+    print(f"model_blocks_cpu_s = {simulation.cpu_under(folder / 'blocks'):.1f}")
+    print(f"rows_cpu_s = {sum(simulation.cpu_under(folder / f'level_{level}') for level in levels):.1f}")
     print(f"bench_cpu_s = {simulation.bench_cpu_seconds():.1f}")
     return 0
 

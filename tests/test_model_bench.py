@@ -1,5 +1,6 @@
 import pathlib
 import sys
+import time
 
 import pytest
 
@@ -103,3 +104,58 @@ def test_points_read_each_level_line():
 def test_garbled_level_lines_fail(line):
     with pytest.raises(ValueError):
         staircase.points(f"vctrl_v = 0.6\n{line}\n")
+
+
+# TWO ROWS AT A TIME
+
+class FakeColumn:
+    pass
+
+
+def fake_build(offset=0):
+    column = FakeColumn()
+    column.offset = offset
+    return column
+
+
+def test_rows_come_out_in_the_order_of_levels(monkeypatch):
+    monkeypatch.setattr(staircase, "model_code", lambda column, level: level + column.offset)
+    finished = []
+
+    def row(level):
+        # the later level finishes first
+        time.sleep(0.05 if level == 0 else 0.0)
+        finished.append(level)
+        return level + 1
+
+    found = list(staircase.convert([0, 120, 240], row, lambda: fake_build(2), workers=3))
+    assert found == [(0, 1, 2), (120, 121, 122), (240, 241, 242)]
+    assert finished[-1] == 0
+
+
+def test_a_failed_row_gives_the_rows_that_ran_then_fails(monkeypatch):
+    monkeypatch.setattr(staircase, "model_code", lambda column, level: level)
+    started = []
+
+    def row(level):
+        started.append(level)
+        if level == 120:
+            raise simulation.SimulationError("row failed")
+        time.sleep(0.2 if level > 120 else 0.0)
+        return level
+
+    found = []
+    with pytest.raises(simulation.SimulationError):
+        for point in staircase.convert([0, 120, 240, 360, 480, 600], row, fake_build, workers=1):
+            found.append(point)
+    # 240 was running when 120 failed and still prints, the rest never start
+    assert found == [(0, 0, 0), (240, 240, 240)]
+    assert started == [0, 120, 240]
+
+
+def test_a_failed_model_build_fails():
+    def build():
+        raise simulation.SimulationError("no front-end run")
+
+    with pytest.raises(simulation.SimulationError):
+        list(staircase.convert([0, 120], lambda level: level, build, workers=2))

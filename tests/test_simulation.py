@@ -87,3 +87,14 @@ def test_absent_names_cells_missing_from_the_netlist():
 def test_absent_is_empty_for_a_whole_netlist():
     netlist = "".join(f".subckt {name} a b\n.ends\n" for name in simulation.LEAF_CELLS)
     assert simulation.absent(netlist) == []
+
+
+# CPU OF THE RUNS IN A FOLDER
+
+def test_cpu_under_sums_a_folder_and_its_subfolders(tmp_path, monkeypatch):
+    monkeypatch.setattr(simulation, "RUNS_CPU", [(tmp_path / "blocks", 2.0), (tmp_path / "blocks/trip", 3.0),
+                                                 (tmp_path / "blocks_old", 40.0), (tmp_path / "level_0", 7.0)])
+    assert simulation.cpu_under(tmp_path / "blocks") == 5.0
+    assert simulation.cpu_under(tmp_path / "level_0") == 7.0
+    assert simulation.cpu_under(tmp_path / "level_1") == 0.0
+    assert simulation.cpu_under(tmp_path) == 52.0
