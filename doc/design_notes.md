@@ -440,8 +440,8 @@ trim's ngspice runs alone.
 The staircase now runs once per corner. It trims vctrl once, builds the noiseless model from the
 model testbench's own block runs (front-end runs at 48, 944 and 1840 LSB and the proven arm window
 search, benches/model.py block_runs), and converts its 16 levels one after another with the column
-testbench's deck at that vctrl. Each level prints one line with the transistors' and the model's
-code beside its agreement_lsb.
+testbench's deck at that vctrl, two rows at a time beside the model's block runs. Each level prints
+one line with the transistors' and the model's code beside its agreement_lsb.
 
 - **The string parameter reached the corner's header.** signoff writes `.param levels=0 1800` into
   the header of a run with a string parameter, and ngspice stopped on it in the first trim run
@@ -459,11 +459,18 @@ code beside its agreement_lsb.
   separate row most of it. Both orders read the same codes as the separate rows, with every code
   error 0. The reset conversion's trip delay follows the row before (44.64 ns in the first row after
   the prefix, 44.30 ns after a row at 960 LSB), the row-to-row memory that the design review lists as
-  D10. We keep the rows one after another, because one failed transient would lose every level of
-  the corner and print none, where a failed separate row stops the run with the levels before it
-  printed, and each row then starts from the same state as the column testbench's rows. These are
+  D10. We keep separate rows, because one failed transient would lose every level of the corner and
+  print none, where a failed separate row stops the run with the levels before it printed, and each
+  row then starts from the same state as the column testbench's rows. These are
   hand runs at tt and vctrl 0.6248 V with the input buffers in place (schematic blocks, extracted
   chain), with other simulations sharing the machine.
+- **One row after another was too slow for the CI.** In the first clean-clone CI with the staircase
+  once per corner (revision 4b9fc73, eight cores), the model's block runs took 12 to 13 minutes
+  and each row about 6 minutes at tt and 7 at ss_cold, with every core busy. The ss_cold run would
+  have ended after about 125 minutes, past the CI's 120, so that CI was stopped. The staircase now
+  runs its rows two at a time, the first beside the model's block runs, which leaves the CPU as it
+  was and shortens the corner's run to about half. Each simulation's CPU is taken from its own
+  process (wait4), so the run still reports its trim, block runs and rows apart.
 
 ### CPU of the short decks
 
