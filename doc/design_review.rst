@@ -7,7 +7,9 @@ No limit of the specification was eased. A second reading of the plan later adde
 The review of the first landing added D1 to D5, and a review of the plan's additions added P1 to P5
 (P3 is D5). The review of the second landing added D6 to D8 (D9 and D10 belong to the comparator's
 redesign), and a review of the plan's section on work beyond the specification added Q1 and Q2 (Q3
-and Q4 belong to the fast row).
+and Q4 belong to the fast row). The review of the third landing added D11 to D15, and a review of
+the plan's revised sign-off cost added three cases of its own, marked R1 (cost) to R3 (cost) to
+tell them from the plan review's R1 to R3.
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +191,8 @@ and Q4 belong to the fast row).
    * - Q1
      - Two cores for 120 minutes give 240 CPU-minutes, against about 616 core-minutes of the last CI.
      - CI cannot land on a two-core machine
-     - The sign-off's CPU is summed from each bench run's own figure (bench_cpu_s, or ngspice's
-       analysis time for a plain deck) by tools/ci_cpu.py, which CI prints, with a two-core estimate.
+     - The sign-off's CPU is summed from each bench run's own getrusage figure (bench_cpu_s) by
+       tools/ci_cpu.py, which CI prints, with a two-core figure from measurements (see D11).
        What stays over keeps ci_time in signoff/pending with its figure, and no row left CI.
      - the README's CPU table from the final CI's log: 30,535 s of CPU, a two-core estimate
        of 15,274 s, over the 120 minutes, so ci_time stays in signoff/pending
@@ -204,3 +206,71 @@ and Q4 belong to the fast row).
        5, 16, 20 and 23 included, 0.417 LSB sigma); make edge-mismatch (24 of 24 ran, sample 19
        included, worst 0.598 LSB); make crossings (every row met, doc/crossings.md); convergence
        table in the design notes (tap 16 11.5 ps from the reference at tt, listed in signoff/pending)
+   * - D11
+     - The two-core estimate halved a CPU sum taken with all eight cores busy, on a machine up to 2.5
+       times faster than the next. The review's clean-clone CI took 87 minutes on 8 cores with
+       35,548 s of bench CPU, so two cores need about 4.4 hours.
+     - nothing lands on a two-core machine, and the eight-core margin is thin
+     - The CPU is cut (D12 to D14). tools/ci_cpu.py takes each run's CPU from getrusage only, shows
+       the model's block runs apart, and scales the sum to two cores by a column row's CPU beside
+       one other run on two cores over its CPU inside the CI.
+     - the README's Sign-off cost table: @D11@
+   * - D12
+     - Each of the staircase's 48 runs trimmed vctrl, built its own model from a front-end run at its
+       own level, and converted one row, so 45 trims and most block runs repeated (18,531 s, 52 % of
+       the sign-off), and the SNDR's interpolated model went unchecked in CI.
+     - half of the sign-off's CPU, and the SNDR's model unchecked
+     - One staircase run per corner (the locked string parameter levels) trims once, builds the
+       noiseless model with the model testbench's own block runs (48, 944 and 1840 LSB, proven arm
+       window search) and converts the 16 levels, two rows at a time.
+     - model_agreement at every level and corner in CI, @D12@; tests/test_model_bench.py (levels,
+       level lines, row order and a failed row)
+   * - D13
+     - Every logic input was loaded by a kit buffer of four transistors (20 in the wrapper, 18 in the
+       chain testbench), a quarter of the row's CPU spent on a bench load.
+     - over a quarter of every row's CPU
+     - Each logic input is loaded by 2.6 fF, pin A of the sg13g2_buf_1 that the flow places at every
+       input port. The buffers that drive arm and tdc_rst stay.
+     - design notes, Logic inputs as pin loads: at one vctrl 20,924 against 22,786 points and 29 %
+       less CPU at tt, 20,865 against 23,120 points and 21 % less at ss_cold, every event within
+       6.1 ps and the same code (hand runs, level 1024)
+   * - D14
+     - The trim searched from two fixed guesses in five chain runs, each half power-up, before each
+       of about 100 rows and block sets, about 15 % of the sign-off.
+     - a sixth of the sign-off spent on one number a corner
+     - The trim starts from the stage-delay table at the corner's process, temperature and vddl,
+       takes three runs (table, table slope, secant with the table's curvature) and fails beyond
+       20 ps of 8 ns. The chain testbench's start edge moved from 20 to 17 ns.
+     - design notes, Trim from the stage-delay table: 37 to 45 % less trim CPU, spans within 7.2 ps
+       of 8 ns at the corners and both crossings (hand runs); @D14@
+   * - D15
+     - The README and datasheet gave the range as 0 to 2047 - D_rst, but the logic takes a stop up to
+       the read edge after the window's last count edge, so the range ends at 2064 - D_rst, and a
+       saturated pixel reads 2047 - D_rst, darker than one just inside the range.
+     - the stated range is short by 17 LSB, and the transfer curve falls at its top
+     - The README and datasheet give the range from the largest signal code that the logic reads,
+       2064 - D_rst at each corner, and say what a saturated pixel reads today. The logic change
+       that makes it 2047 belongs to the fast row.
+     - README and datasheet, Input range, from the column rows' D_rst @D15@
+   * - R1 (cost)
+     - A staircase run of 16 rows takes 34 to 50 minutes on a loaded machine, past signoff's 30-minute
+       time-out, and the row stood after 54 other runs.
+     - breaks model_agreement at all three corners
+     - The staircase testbench allows 150 minutes, and the locked row stands first. On the
+       development machine, a machine about twice as slow as the review's, rows one after another
+       would still have taken about 125 minutes at ss_cold, so the rows run two at a time.
+     - the README's CPU table with each staircase run's CPU: @R1@
+   * - R2 (cost)
+     - The plan's own figures give about 60 % of the CPU, not half, and about 2.7 hours on two cores.
+     - the two-core outcome understated by a fifth
+     - The plan gives about 60 % and 2.7 hours. ci_time stays in signoff/pending while the measured
+       two-core figure is over 120 minutes.
+     - tools/ci_cpu.py on the CI's runs beside the two-core measurement: @R2@
+   * - R3 (cost)
+     - tools/datasheet_plots.py found staircase runs by a folder name with _level_ and kept one value
+       per printed name, so the once-per-corner folders gave no staircase points.
+     - the datasheet's staircase curve can no longer be made from CI
+     - Each level prints one line with the level and both codes, and the tool reads every such line,
+       failing when their count differs from the levels in the folder's name.
+     - tests/test_datasheet_plots.py (a two-level folder gives two points a corner, a garbled line
+       and a short run fail); make datasheet-plots on the CI's runs @R3@

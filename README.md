@@ -65,13 +65,19 @@ and 81 to 87 ps.
 
 ### Input range
 
-Both conversions of a row share one window of 2048 LSB, and the signal conversion's code is the
-level plus the reset conversion's own code D_rst. The input range is therefore 0 to 2047 - D_rst.
-The column testbench's D_rst in CI reads 105 to 106 LSB at tt, 119 to 120 at ss_cold and 100 to 101
-at ff_hot, so the range ends at 1941, 1927 and 1946 LSB. Above it the ramp returns before the
-comparator flips, the signal conversion has no stop, and the column sets over_range with dout
-reading 2047 - D_rst. The project row input_over_range runs the column testbench at level 2000 at
-tt, which reads over_range 1 in CI (dout 1941 in a hand run), for one more row of about 240 s of CPU.
+Both conversions of a row share one window, and the signal conversion's code is the level plus the
+reset conversion's own code D_rst. The window's last count edge is the 64th, and the logic still
+takes a stop on the half period after it (the CNT_CLKb edge before its read edge), so the largest
+signal code that the logic reads is 2064 and the input range is 0 to 2064 - D_rst. The column
+testbench's D_rst in the CI on revision 57c2aed reads 105 to 106 LSB at tt, 119 to 120 at ss_cold
+and 100 to 101 at ff_hot (schematic with the extracted chain), so the range ends at 1958, 1944 and
+1963 LSB. Between 2048 - D_rst and the end of the range dout still reads the level, since
+dout = D_sig - D_rst stays under 2047.
+
+A pixel beyond the range has no stop in its signal conversion. The logic then takes 2047 as the
+signal code and sets over_range, so a saturated pixel reads 2047 - D_rst (1941 to 1942 at tt, 1927
+to 1928 at ss_cold) with over_range 1, darker than a pixel just inside the range. The project row
+input_over_range runs the column testbench at level 2000 at tt and reads over_range 1.
 
 Outside CI, each on the revision its record names:
 

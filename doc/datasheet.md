@@ -71,22 +71,23 @@ A row is 170 CNT_CLK periods. The first row after reset is not valid.
 
 ## Input range
 
-Both conversions of a row share one window of 64 CNT_CLK periods (2048 LSB), and the signal
-conversion's code is the level plus the reset conversion's own code D_rst. D_rst is the 16 LSB of
-ramp before its auto-zero level plus the comparator delay, so the input range is 0 to 2047 - D_rst
-and narrows at the slow corner. The figures below are the column testbench's D_rst at levels 0 to
-1840 in the CI on revision a046e62 (schematic with the extracted chain).
+Both conversions of a row share one window of 64 CNT_CLK periods, and the signal conversion's code
+is the level plus the reset conversion's own code D_rst. D_rst is the 16 LSB of ramp before its
+auto-zero level plus the comparator delay. The logic takes a stop up to the half period after the
+window's last count edge, so the largest signal code that it reads is 2064, the input range is 0 to
+2064 - D_rst, and it narrows at the slow corner. The figures below are the column testbench's D_rst
+at levels 0 to 1840 in the CI on revision 57c2aed (schematic with the extracted chain).
 
-| Corner | D_rst (LSB) | Input range (LSB) |
-|---|---|---|
-| tt | 105 to 106 | 0 to 1941 |
-| ss_cold | 119 to 120 | 0 to 1927 |
-| ff_hot | 100 to 101 | 0 to 1946 |
+| Corner | D_rst (LSB) | Input range (LSB) | Saturated pixel reads (LSB) |
+|---|---|---|---|
+| tt | 105 to 106 | 0 to 1958 | 1941 to 1942 |
+| ss_cold | 119 to 120 | 0 to 1944 | 1927 to 1928 |
+| ff_hot | 100 to 101 | 0 to 1963 | 1946 to 1947 |
 
-Above the range the ramp returns before the comparator flips, and the signal conversion has no stop.
-The logic then takes 2047 as the signal code and sets over_range, so dout reads 2047 - D_rst. The
-column testbench at level 2000 at tt reads over_range 1 (project row input_over_range, CI on a046e62)
-and dout 1941 (hand run of the same testbench).
+Beyond the range the ramp returns before the comparator flips, and the signal conversion has no
+stop. The logic then takes 2047 as the signal code and sets over_range, so dout reads 2047 - D_rst,
+darker than a pixel just inside the range. The column testbench at level 2000 at tt reads
+over_range 1 (project row input_over_range).
 
 ## Results
 

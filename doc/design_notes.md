@@ -451,19 +451,35 @@ one line with the transistors' and the model's code beside its agreement_lsb.
   on transistors and in the model, with the input buffers still in place: 530.8 s of CPU in the
   model's block runs (three front-end runs of 69 to 100 s, placement and seven arm window runs of 29
   to 41 s) and 337 s a row, on the development machine while other simulations shared it.
-- **Back-to-back rows were measured and not kept.** One transient of three rows (levels 0, 960 and
-  1800, rows 2720 ns apart, each row's code read on the next row's first edge) kept 59,238 time
-  points and took 892 s of CPU, and 920 s with the levels in the reverse order. The same rows run one
-  after another kept 22,127, 22,828 and 22,885 points and took 311, 393 and 376 s, so the
-  back-to-back run saves about 13 % of the points and 17 % of the CPU, the 160 ns prefix of each
-  separate row most of it. Both orders read the same codes as the separate rows, with every code
-  error 0. The reset conversion's trip delay follows the row before (44.64 ns in the first row after
-  the prefix, 44.30 ns after a row at 960 LSB), the row-to-row memory that the design review lists as
-  D10. We keep separate rows, because one failed transient would lose every level of the corner and
-  print none, where a failed separate row stops the run with the levels before it printed, and each
-  row then starts from the same state as the column testbench's rows. These are
-  hand runs at tt and vctrl 0.6248 V with the input buffers in place (schematic blocks, extracted
-  chain), with other simulations sharing the machine.
+- **Back-to-back rows were measured and not kept.** We ran three rows at tt (levels 0, 960 and
+  1800, vctrl 0.624797 V, the corner header and netlist of a `signoff sim ... column` run) as one
+  transient, with the ramp, pixel, auto-zero and row_sync sources repeated every 2720 ns and each
+  row's dout read after the next row's first edge, and again in the reverse order. CPU is from
+  /usr/bin/time on ngspice, with other simulations sharing the machine.
+
+  | Run | Time points | CPU (s) | Codes |
+  |---|---|---|---|
+  | levels 0, 960, 1800 alone | 22,127, 22,828, 22,885 | 313, 378, 395 | 0, 960, 1800 |
+  | back to back, 0, 960, 1800 | 59,238 | 896 | 0, 960, 1800 |
+  | back to back, 1800, 960, 0 | 58,419 | 925 | 1800, 960, 0 |
+
+  Back to back, a row after the first costs about 18,700 points, because the operating point, the
+  160 ns prefix and the 30 ns tail are paid once, so three rows took 13 to 14 % fewer points and 15
+  to 17 % less CPU with the same codes. For 16 levels that would be about 4,600 s against 5,800 s
+  (an estimate, no 16-row transient was completed). One transient runs on one core, though, and at
+  the CI's row times it would take over an hour at each corner on the CI's critical path, and a
+  failed transient prints no level. The staircase keeps separate rows, two at a time. Two transients
+  of eight rows each, which would keep both the saving and the two cores, were not tried.
+- **The row's prefix, not the row before, moves the trip delays.** Alone, both trip delays rise with
+  the row's own level (44.294, 44.461 and 44.645 ns for the reset conversion at 0, 960 and 1800),
+  while back to back every row after the first reads 44.28 to 44.32 ns. The column testbench finds
+  its operating point with the pixel at the signal level and both loops closed, so the pixel's step
+  to its reset level at the row start reaches inn through C2 as az1 closes. At level 1800 the step
+  lifts inn by 410 mV, and at the end of auto-zero inn still sits 19 mV above its level-0 value
+  (hand run of the first 800 ns). Both conversions trip later by the same time and CDS cancels it.
+  What one row leaves to the next is at most 0.025 ns. The model testbench's front-end deck has the
+  same prefix, so the reset delay's rise with the level noted under Error model (0.25 to 0.48 ns) is
+  probably the same step. That deck was not rerun.
 - **One row after another was too slow for the CI.** In the first clean-clone CI with the staircase
   once per corner (revision 4b9fc73, eight cores), the model's block runs took 12 to 13 minutes
   and each row about 6 minutes at tt and 7 at ss_cold, with every core busy. The ss_cold run would
