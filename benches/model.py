@@ -1,3 +1,4 @@
+import concurrent.futures
 import json
 import os
 import pathlib
@@ -152,8 +153,13 @@ def parameters(trips, stops, noise_uv):
 def block_runs(folder, header, netlist, vctrl, vdd):
     """Front-end runs at the tone's three levels and the proven arm window search, at the trimmed
     vctrl. The model testbench and the staircase build their columns from these alike."""
-    trips = {level: front_end(folder, header, netlist, vctrl, level) for level in TRIP_LEVELS}
-    stops = stop_generator(folder, header, netlist, vctrl, vdd, WINDOW_STEPS, WINDOW_RANGE, narrow, WINDOW_FIRST_AIM)
+    # The two sets take about equal CPU and share nothing but vctrl, so they run side by side, each
+    # in a folder of its own. The faults rerun this testbench after every other run of the CI.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        trips = pool.submit(lambda: {level: front_end(folder, header, netlist, vctrl, level) for level in TRIP_LEVELS})
+        stops = pool.submit(stop_generator, folder / "stop_generator", header, netlist, vctrl, vdd, WINDOW_STEPS,
+                            WINDOW_RANGE, narrow, WINDOW_FIRST_AIM)
+        trips, stops = trips.result(), stops.result()
     proven(stops)
     return trips, stops
 
