@@ -25,28 +25,28 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 ## Results
 
 The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
-`signoff/delay_chain.toml` that the clean-clone CI ran on revision a046e62, with an empty HOME. Both
-configurations end in SIGNOFF PASS, every planted fault is caught (auto-zero, model, logic and
-layout), and the items left in `signoff/pending` are the plan's missed budgets, the sign-off's CPU
-and the SNDR stretch goal. The delay chain is its extracted layout (capacitance only), and every other block is a
-schematic with junction areas and estimated wire loads. SNDR, ENOB, SFDR, INL and DNL are the
-error model's, fed by block runs at each corner.
+`signoff/delay_chain.toml` that the clean-clone CI ran on revision 57c2aed, with an empty HOME and a
+copy of shared/ beside the clone. Both configurations end in SIGNOFF PASS, every planted fault is
+caught (auto-zero, model, logic and layout), and the items left in `signoff/pending` are the plan's
+missed budgets, the sign-off's time and the SNDR stretch goal. The delay chain is its extracted
+layout (capacitance only), and every other block is a schematic with junction areas and estimated
+wire loads. SNDR, ENOB, SFDR, INL and DNL are the error model's, fed by block runs at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
 | Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
 | Analog power of the column, averaged over a row | at most 80 uW | 59.3 to 60.4 | (44.1 to 45.9) | (74.4 to 75.0) | column |
 | Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 66.8 | 52.6 | 50.7 | autozero |
-| Code error, flip 50 ps before a clock edge, extracted chain | at most 1 LSB | 0.60 | 0.40 | 0.40 | edge |
-| Chain integral error over 8 ns, extracted | at most 250 ps | 23.7 | 26.9 | 14.7 | chain |
-| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.42 | | | spread |
+| Code error, flip 50 ps before a clock edge, extracted chain | at most 1 LSB | 0.60 | 0.60 | 0.40 | edge |
+| Chain integral error over 8 ns, extracted | at most 250 ps | 24.4 | 24.9 | 14.4 | chain |
+| Mid-scale code spread, 24 mismatch samples | at most 0.8 LSB sigma | 0.46 | | | spread |
 | Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
 | Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
-| Model against transistors, 16-level staircase | at most 1 LSB | 0 | 1 | 1 | staircase |
-| SNDR, 2.064 kHz full-scale tone, 4096 rows (model) | at least 60 dB | 62.5 | 62.1 | 61.1 | model |
-| SNDR at the worst of eight reset positions (model) | | 62.1 | 62.1 | 61.1 | model |
+| Model against transistors, 16-level staircase | at most 1 LSB | 1 | 1 | 1 | staircase |
+| SNDR, 2.064 kHz full-scale tone, 4096 rows (model) | at least 60 dB | 62.5 | 62.2 | 61.1 | model |
+| SNDR at the worst of eight reset positions (model) | | 62.1 | 62.2 | 61.1 | model |
 | Logic testbench failures (59 cases) / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
-| Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.254 / 0.179 | | | flow |
+| Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.207 / 0.180 | | | flow |
 | Level 2000 read as over-range (project row) | over_range at least 1 | 1 | | | column |
 | Routing violations of the logic | 0 | 0 | | | flow |
 
@@ -55,13 +55,15 @@ crossings that once stopped a row or missed it are kept as rows at one corner ea
 models with 2.97 and 1.08 V and 85 C (0 and 1 LSB), the column at ff models with 3.63 and 1.32 V and
 -40 C (0 LSB), and the edge testbench at the slow-hot crossing (0.40 LSB). The drawn chain's
 configuration passes DRC and LVS, and its layout fault is caught by LVS. The model reads ENOB 10.09,
-10.03 and 9.86 and SFDR 80.3, 75.9 and 80.9 dB, and the SNDR stretch goal of 63 dB is missed.
+10.03 and 9.86 and SFDR 80.0, 76.2 and 80.7 dB, and the SNDR stretch goal of 63 dB is missed. The
+staircase reads its 16 levels once per corner, and two of them differ by one LSB from the model at
+each corner (120 and 1200 at tt, 120 and 1320 at ss_cold, 240 and 360 at ff_hot).
 
-Every row that holds the chain runs at the vctrl that the trim search finds at its corner: 0.625 V
-at tt, 0.710 V at ss_cold and 0.588 V at ff_hot, where the chain testbench reads spans of 7.996,
-7.972 and 8.001 ns, the same as the search. The model testbench reads the arm window as 207 to
-210 ps at tt, 316 ps at ss_cold and 148 to 151 ps at ff_hot, and delta as 108 to 120, 153 to 162
-and 81 to 87 ps.
+Every row that holds the chain runs at the vctrl that the trim search finds at its corner, about
+0.625 V at tt, 0.709 V at ss_cold and 0.588 V at ff_hot, where the chain testbench reads spans of
+7.988, 8.003 and 8.002 ns, the same as the search. The model testbench reads the arm window as 207
+to 210 ps at tt, 316 ps at ss_cold and 148 to 151 ps at ff_hot, and delta as 111 to 118, 153 to 165
+and 80 to 87 ps.
 
 ### Input range
 
@@ -91,36 +93,42 @@ Outside CI, each on the revision its record names:
 
 ### Sign-off cost
 
-The CI on a046e62 took 4,435 s (74 minutes) on 8 cores, against 4,597 s for the CI before the logic's
-clock moved to digital events. `make test` prints the CPU of every bench run from the runs' own
-figures (`tools/ci_cpu.py`): a command testbench's bench_cpu_s, which counts its trim and every block
-run, and a plain deck's ngspice analysis time. The figures below are that CI's, with all 8 cores
-loaded, which makes a run slower than it is alone.
+The clean-clone CI on revision 57c2aed took 6,774 s (113 minutes) on the 8 cores of the development
+machine: 5,573 s for the rows of `signoff/column_adc.toml`, 1,116 s for its faults, which signoff
+runs after the rows, and the rest for `signoff/delay_chain.toml`. This machine is about 2.3 times
+slower than the one whose CI took 87 minutes before this change (the column row at tt and level
+1024 with the buffered logic inputs took 389 s of CPU here beside one other run, against 167 s
+there). `make test` prints the CPU of every bench run (`tools/ci_cpu.py`) from the bench_cpu_s
+that each command prints from getrusage of itself and its simulations, with the model's block runs
+apart. The figures below are that CI's, with every core loaded.
 
-| Configuration | Part | Testbench | Runs | CPU a run (s) | Lowest to highest (s) | CPU (s) |
-|---|---|---|---|---|---|---|
-| column_adc | rows | staircase | 48 | 314.9 | 273.5 to 373.4 | 15,115 |
-| column_adc | rows | spread | 24 | 248.7 | 214.0 to 276.9 | 5,969 |
-| column_adc | rows | column | 21 | 236.8 | 192.4 to 299.7 | 4,972 |
-| column_adc | rows | edge | 4 | 318.5 | 288.6 to 346.0 | 1,274 |
-| column_adc | rows | model | 3 | 396.0 | 373.4 to 409.6 | 1,188 |
-| column_adc | fault opa1_pair_tenth | model | 3 | 280.5 | 267.6 to 289.6 | 841 |
-| column_adc | rows | flow | 1 | 758.3 | | 758 |
-| column_adc | rows | chain | 3 | 69.0 | 61.9 to 74.5 | 207 |
-| delay_chain | rows | chain | 3 | 63.1 | 59.9 to 66.9 | 189 |
-| column_adc | rows and faults | autozero, stability, noise, logic | 17 | | 0.0 to 3.9 | 21 |
+| Configuration | Part | Testbench | Runs | CPU a run (s) | Lowest to highest (s) | CPU (s) | Model block runs (s) |
+|---|---|---|---|---|---|---|---|
+| column_adc | rows | staircase | 3 | 6,250 | 5,784 to 6,809 | 18,750 | 1,742 |
+| column_adc | rows | spread | 24 | 358 | 329 to 395 | 8,602 | |
+| column_adc | rows | column | 21 | 398 | 296 to 460 | 8,362 | |
+| column_adc | rows | edge | 4 | 566 | 507 to 640 | 2,263 | |
+| column_adc | rows | model | 3 | 586 | 564 to 602 | 1,758 | 1,606 |
+| column_adc | fault opa1_pair_tenth | model | 3 | 555 | 521 to 590 | 1,664 | 1,505 |
+| column_adc | rows | flow | 1 | 1,006 | | 1,006 | |
+| column_adc | rows | chain | 3 | 83 | 73 to 96 | 248 | |
+| delay_chain | rows | chain | 3 | 61 | 57 to 68 | 184 | |
+| column_adc | rows and faults | autozero, stability, noise, logic | 17 | | 0.5 to 37.5 | 217 | |
 
-The bench runs sum to 30,535 s of CPU, and the checks that run alone (DRC, LVS, extraction, lock)
-took 6 s, so the two-core estimate is 30,535 / 2 + 6 = 15,274 s, 4.2 hours against the 120 minutes
-that a two-core machine allows. `ci_time` stays in `signoff/pending` with these figures.
+The bench runs sum to 43,053 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
+14 s. The review's CI before this change summed 35,548 s on its machine, about 82,700 s at this
+machine's speed, so the sign-off now takes about 52 % of its CPU. The staircase's three runs take
+44 % of the sum: each trims once (48 to 58 s), builds its model from the model testbench's block
+runs (551 to 597 s) and converts 16 rows (5,177 to 6,157 s). A column row with its trim took 296 to
+460 s over the corners, 20,462 to 21,443 time points a row in the staircase.
 
-One column row now keeps 22,100 to 23,900 time points and takes 146 to 289 s of ngspice analysis over
-the corners, against 30,715 points and 223 to 300 s before, because the co-simulated registers take
-CNT_CLK as digital events instead of through a bridge at each of its 364 edges. Tighter than that the
-row did not go: reltol 1e-3 stopped rows at ss_cold and moved tap 16 by up to 58 ps, so every deck
-that holds the chain stays at reltol 1e-4 (design notes, Sign-off cost). The trim search, which now
-runs the chain testbench itself so that both read one span, takes about 50 s of that CPU, and the
-staircase's 48 rows take half of the sign-off.
+The two-core figure was taken the second way that the plan allows, since a whole CI under
+`taskset -c 0,1` would take over six hours here. @TWO@
+
+The CI's critical path is the ss_cold staircase run, which ended after 83 minutes with its rows two
+at a time, and the faults after the rows. After that CI the model testbench runs its front-end runs
+beside its arm window search, which halves its wall time and so the faults' (hand runs of the model
+testbench at tt and ff_hot; @MODEL@). That change has not been through a whole CI.
 
 ## Using it
 
