@@ -214,7 +214,9 @@ tell them from the plan review's R1 to R3.
      - The CPU is cut (D12 to D14). tools/ci_cpu.py takes each run's CPU from getrusage only, shows
        the model's block runs apart, and scales the sum to two cores by a column row's CPU beside
        one other run on two cores over its CPU inside the CI.
-     - the README's Sign-off cost table: @D11@
+     - the README's Sign-off cost table: CI on 57c2aed, 6,774 s on 8 cores and 43,053 s of bench CPU, about 52 % of the
+       review's 35,548 s at this machine's speed; two rows pinned to two cores took 312 s against 360 s
+       in the CI, so two cores need about 18,656 s (5.2 hours), and ci_time stays in signoff/pending
    * - D12
      - Each of the staircase's 48 runs trimmed vctrl, built its own model from a front-end run at its
        own level, and converted one row, so 45 trims and most block runs repeated (18,531 s, 52 % of
@@ -223,7 +225,7 @@ tell them from the plan review's R1 to R3.
      - One staircase run per corner (the locked string parameter levels) trims once, builds the
        noiseless model with the model testbench's own block runs (48, 944 and 1840 LSB, proven arm
        window search) and converts the 16 levels, two rows at a time.
-     - model_agreement at every level and corner in CI, @D12@; tests/test_model_bench.py (levels,
+     - model_agreement at every level and corner in CI, at most 1 LSB at all 48 points (CI on 57c2aed), the three runs 18,750 s of CPU; tests/test_model_bench.py (levels,
        level lines, row order and a failed row)
    * - D13
      - Every logic input was loaded by a kit buffer of four transistors (20 in the wrapper, 18 in the
@@ -242,7 +244,8 @@ tell them from the plan review's R1 to R3.
        takes three runs (table, table slope, secant with the table's curvature) and fails beyond
        20 ps of 8 ns. The chain testbench's start edge moved from 20 to 17 ns.
      - design notes, Trim from the stage-delay table: 37 to 45 % less trim CPU, spans within 7.2 ps
-       of 8 ns at the corners and both crossings (hand runs); @D14@
+       of 8 ns at the corners and both crossings (hand runs); trim_cpu_s 44 to 65 s a row and trim and chain spans equal at every corner (7.988, 8.003 and
+       8.002 ns, CI on 57c2aed)
    * - D15
      - The README and datasheet gave the range as 0 to 2047 - D_rst, but the logic takes a stop up to
        the read edge after the window's last count edge, so the range ends at 2064 - D_rst, and a
@@ -251,7 +254,8 @@ tell them from the plan review's R1 to R3.
      - The README and datasheet give the range from the largest signal code that the logic reads,
        2064 - D_rst at each corner, and say what a saturated pixel reads today. The logic change
        that makes it 2047 belongs to the fast row.
-     - README and datasheet, Input range, from the column rows' D_rst @D15@
+     - README and datasheet, Input range, from the column rows' D_rst (CI on 57c2aed: D_rst 105 to 106, 119 to 120 and
+       100 to 101 LSB, so the range ends at 1958, 1944 and 1963 LSB); project row input_over_range
    * - R1 (cost)
      - A staircase run of 16 rows takes 34 to 50 minutes on a loaded machine, past signoff's 30-minute
        time-out, and the row stood after 54 other runs.
@@ -259,13 +263,15 @@ tell them from the plan review's R1 to R3.
      - The staircase testbench allows 150 minutes, and the locked row stands first. On the
        development machine, a machine about twice as slow as the review's, rows one after another
        would still have taken about 125 minutes at ss_cold, so the rows run two at a time.
-     - the README's CPU table with each staircase run's CPU: @R1@
+     - the README's CPU table with each staircase run's CPU: the ss_cold run ended after 83 minutes of the
+       CI on 57c2aed with 6,809 s of CPU; an ss_cold staircase run alone was not made
    * - R2 (cost)
      - The plan's own figures give about 60 % of the CPU, not half, and about 2.7 hours on two cores.
      - the two-core outcome understated by a fifth
      - The plan gives about 60 % and 2.7 hours. ci_time stays in signoff/pending while the measured
        two-core figure is over 120 minutes.
-     - tools/ci_cpu.py on the CI's runs beside the two-core measurement: @R2@
+     - tools/ci_cpu.py on the CI's runs beside the two-core measurement: 43,053 s (CI on 57c2aed), about 52 % of the CPU before at this
+       machine's speed, and 5.2 hours on two cores, so ci_time stays in signoff/pending
    * - R3 (cost)
      - tools/datasheet_plots.py found staircase runs by a folder name with _level_ and kept one value
        per printed name, so the once-per-corner folders gave no staircase points.
@@ -273,4 +279,4 @@ tell them from the plan review's R1 to R3.
      - Each level prints one line with the level and both codes, and the tool reads every such line,
        failing when their count differs from the levels in the folder's name.
      - tests/test_datasheet_plots.py (a two-level folder gives two points a corner, a garbled line
-       and a short run fail); make datasheet-plots on the CI's runs @R3@
+       and a short run fail); make datasheet-plots on the CI's runs; make datasheet-plots on the runs of the CI on 57c2aed drew doc/staircase.png with 16 points a corner

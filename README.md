@@ -123,12 +123,20 @@ runs (551 to 597 s) and converts 16 rows (5,177 to 6,157 s). A column row with i
 460 s over the corners, 20,462 to 21,443 time points a row in the staircase.
 
 The two-core figure was taken the second way that the plan allows, since a whole CI under
-`taskset -c 0,1` would take over six hours here. @TWO@
+`taskset -c 0,1` would take over six hours here. Two column rows at tt and level 1024 ran side by side after
+that CI, each pinned by `taskset` to one of two cores, and took 314 and 310 s of CPU with their
+trims, against 360 s for the same row inside the CI. Scaled by that ratio (0.866), the CI's 43,053 s
+give 18,656 s (5.2 hours) on two cores of this machine (`tools/ci_cpu.py --scale 0.866`), about 2.3
+hours at the speed of the machine that measured 167 s for the row. Both are over the 120 minutes
+that CI allows, so `ci_time` stays in `signoff/pending`. The eight-core run is also over the hour
+that the plan aimed at. The same row with the buffered logic inputs and the five-step trim took
+496 s beside one other run on this machine, so a row now costs 37 % less.
 
 The CI's critical path is the ss_cold staircase run, which ended after 83 minutes with its rows two
 at a time, and the faults after the rows. After that CI the model testbench runs its front-end runs
 beside its arm window search, which halves its wall time and so the faults' (hand runs of the model
-testbench at tt and ff_hot; @MODEL@). That change has not been through a whole CI.
+testbench at tt and ff_hot read the CI's figures in 315 and 331 s of wall time for 543 and 590 s
+of CPU). That change has not been through a whole CI.
 
 ## Using it
 

@@ -95,35 +95,36 @@ Each figure names its source: the transistor schematic (junction areas and estim
 with the extracted delay chain, the drawn chain alone, or the model fed by block runs at the corner.
 The column's configuration stays SIGNOFF OPEN while any item of signoff/pending fails.
 
-All figures come from the clean-clone CI run on revision 4bee025 (`signoff run` on
+All figures come from the clean-clone CI run on revision 57c2aed (`signoff run` on
 signoff/column_adc.toml and signoff/delay_chain.toml, both SIGNOFF PASS). The delay chain is its
 extracted layout (capacitance only) and every other block a schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source, testbench |
 |---|---|---|---|---|---|
 | Code error, levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | schematic, column |
-| Analog power over a row | at most 80 uW | 59.3 to 60.5 | (44.9) | (74.9) | schematic, column |
+| Analog power over a row | at most 80 uW | 59.3 to 60.4 | (44.9) | (74.8) | schematic, column |
 | Auto-zero residue after 600 ns | at most 122 uV | 66.8 | 52.6 | 50.7 | schematic, autozero |
-| Code error, flip 50 ps before an edge | at most 1 LSB | 0.40 | 0.40 | 0.40 | extracted chain, edge |
-| Chain integral error over 8 ns | at most 250 ps | 24.0 | 26.5 | 15.6 | extracted chain, chain |
-| Mid-scale code spread, 24 samples | at most 0.8 LSB sigma | 0.41 | | | schematic, spread |
+| Code error, flip 50 ps before an edge | at most 1 LSB | 0.60 | 0.60 | 0.40 | extracted chain, edge |
+| Chain integral error over 8 ns | at most 250 ps | 24.4 | 24.9 | 14.4 | extracted chain, chain |
+| Mid-scale code spread, 24 samples | at most 0.8 LSB sigma | 0.46 | | | schematic, spread |
 | Comparator noise (.noise estimate) | at most 150 uV | 93.4 | 81.5 | 114.2 | schematic, noise |
 | Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | schematic, stability |
 | Model against transistors, 16 levels | at most 1 LSB | 0 to 1 | 0 to 1 | 0 to 1 | schematic and model, staircase |
-| SNDR, 2.064 kHz full-scale tone, 4096 rows | at least 60 dB | 62.4 | 62.2 | 61.2 | model, model |
+| SNDR, 2.064 kHz full-scale tone, 4096 rows | at least 60 dB | 62.5 | 62.2 | 61.1 | model, model |
 | SNDR, lowest of eight reset positions | | 62.1 | 62.2 | 61.1 | model, model |
-| ENOB / SFDR | | 10.07 / 81.5 dB | 10.04 / 76.2 dB | 9.88 / 79.7 dB | model, model |
-| INL / DNL, noiseless slow ramp | | 0.66 / 0.86 LSB | 0.14 / 0.08 LSB | 0.87 / 0.62 LSB | model, model |
+| ENOB / SFDR | | 10.09 / 80.0 dB | 10.03 / 76.2 dB | 9.86 / 80.7 dB | model, model |
+| INL / DNL, noiseless slow ramp | | 0.63 / 0.97 LSB | 0.16 / 0.11 LSB | 0.72 / 0.98 LSB | model, model |
 | Logic testbench failures, 59 cases | 0 | 0 | | | Icarus on the RTL, logic |
 | Unknown outputs after reset, 524 checks | 0 | 0 | | | Icarus on the RTL, logic |
-| Worst setup / hold slack, 5 % derate | at least 0 ns | 1.247 / 0.178 | | | stock flow, slow and fast Liberty, flow |
+| Worst setup / hold slack, 5 % derate | at least 0 ns | 1.207 / 0.180 | | | stock flow, slow and fast Liberty, flow |
 | Routing violations | 0 | 0 | | | stock flow, flow |
 
 The power limit is stated at tt, so the other corners stand in parentheses (level 1024). The
-staircase codes differ by one LSB at 2 of 16 levels at tt, 2 at ss_cold and 4 at ff_hot, in both
-directions. The SNDR stretch goal of 63 dB is missed at every corner. The INL and DNL at tt and
-ff_hot come from the reset conversion's code stepping once along the ramp, because its delay follows
-the previous row's level (design notes, Error model).
+staircase runs once per corner, and its codes differ by one LSB from the model at 2 of 16 levels at
+each corner, in both directions. The SNDR stretch goal of 63 dB is missed at every corner. The INL
+and DNL at tt and ff_hot come from the reset conversion's code stepping once along the ramp, because
+its delay rises with the level in the front-end runs that feed the model (design notes, Error model,
+and Sign-off cost for the likely cause in the testbench's prefix).
 
 ## Power by block
 
@@ -132,7 +133,7 @@ From the column testbench at level 1024 and tt (CI run above), averaged over the
 | Supply | Blocks | Power (uW) |
 |---|---|---|
 | vdda, 3.3 V | comparator with its bias (ibias 0.5 uA included), sampler switches | 54.8 |
-| vddl, 1.2 V | down-shifter, delay chain with its mirror leg, tap latches and stop generator | 5.1 |
+| vddl, 1.2 V | down-shifter, delay chain with its mirror leg, tap latches and stop generator | 5.0 |
 | total | | 59.9 |
 
 The testbench has one source per supply, so the 1.2 V blocks are not split further. The logic's

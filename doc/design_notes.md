@@ -488,6 +488,16 @@ one line with the transistors' and the model's code beside its agreement_lsb.
   was and shortens the corner's run to about half. Each simulation's CPU is taken from its own
   process (wait4), so the run still reports its trim, block runs and rows apart.
 
+- **The faults closed the CI at 113 minutes.** The clean-clone CI on 57c2aed took 6,774 s on eight
+  cores: 5,573 s for the rows, then 1,116 s for the faults, which signoff runs after the rows, two
+  corners of a fault at a time. The model testbench's fault ran two corners for about 9 minutes and
+  then the third for another 10. The model testbench now runs its three front-end runs beside its
+  placement and arm window runs, each set in a folder of its own, since the two take about equal
+  CPU. Hand runs of the model testbench read the same figures as that CI (sndr_db 62.511 at tt and
+  61.1304 at ff_hot, the same arm window brackets and delays) in 315 and 331 s of wall time for 543
+  and 590 s of CPU, with other runs sharing the machine. A two-level staircase run at tt took 555 s
+  of wall time for 1,076 s of CPU. No whole CI has run with this change.
+
 ### CPU of the short decks
 
 The autozero, stability and noise testbenches were plain decks, and tools/ci_cpu.py took their cost
