@@ -496,7 +496,11 @@ one line with the transistors' and the model's code beside its agreement_lsb.
   CPU. Hand runs of the model testbench read the same figures as that CI (sndr_db 62.511 at tt and
   61.1304 at ff_hot, the same arm window brackets and delays) in 315 and 331 s of wall time for 543
   and 590 s of CPU, with other runs sharing the machine. A two-level staircase run at tt took 555 s
-  of wall time for 1,076 s of CPU. No whole CI has run with this change.
+  of wall time for 1,076 s of CPU. The model fault (OPA1's input pair at a tenth of its width)
+  then read 60.64, 60.85 and 58.87 dB at tt, ss_cold and ff_hot, below the limit at ff_hot, with
+  the first two corners done after 6 minutes and the third after 12 (`signoff run ... --only
+  faults` on a clean clone, stopped once its rerun of the clean rows began). No whole CI has run
+  with this change.
 
 ### CPU of the short decks
 
