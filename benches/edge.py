@@ -201,9 +201,7 @@ def row_source(vdd, placed):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = simulation.bench_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:

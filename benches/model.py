@@ -193,9 +193,7 @@ def model_figures(column, stage_sigma_ns):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = simulation.bench_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:

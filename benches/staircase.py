@@ -89,9 +89,8 @@ def convert(levels, row, build, workers=None):
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = without_levels(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text())
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = simulation.bench_inputs()
+    header = without_levels(header)
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     print("bench: column rows on transistors at one trimmed vctrl beside the noiseless error model "
