@@ -15,7 +15,7 @@ import simulation  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = simulation.ROOT
-TRIP_LEVELS = (48, 944, 1840)  # bottom, middle and top of the tone
+TRIP_LEVELS = (0, 1024, 2047)  # bottom, middle and top of the tone
 WINDOW_RANGE = (50e-12, 7.5e-9)  # arm window search, s, most of a half period
 WINDOW_WIDTH = 8e-12  # widest bracket, s
 WINDOW_STEPS = 11  # at most, ten halvings above a missed first aim

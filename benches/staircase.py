@@ -94,7 +94,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     print("bench: column rows on transistors at one trimmed vctrl beside the noiseless error model "
-          "that the model testbench builds (front-end runs at 48, 944 and 1840 LSB, arm window search)")
+          "that the model testbench builds (front-end runs at 0, 1024 and 2047 LSB, arm window search)")
     try:
         levels = levels_from(os.environ.get("SIGNOFF_LEVELS"))
         vctrl, span = trim.trim(folder / "trim", header, netlist)

@@ -32,6 +32,11 @@ missed budgets, the sign-off's time and the SNDR stretch goal. The delay chain i
 layout (capacitance only), and every other block is a schematic with junction areas and estimated
 wire loads. SNDR, ENOB, SFDR, INL and DNL are the error model's, fed by block runs at each corner.
 
+That CI held the tone from 48 to 1840 LSB, which is not full scale. A full-scale tone (0 to 2047 LSB)
+fails the SNDR row: the model testbench reads 29.5 dB at tt, because every level above 2064 - D_rst
+reads over-range. The column testbench reads levels 2000 and 2047 as 1941 at tt with over_range set.
+Both are listed in `signoff/pending` with the project's rows function_top and sndr_full_scale.
+
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
 | Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
@@ -43,11 +48,10 @@ wire loads. SNDR, ENOB, SFDR, INL and DNL are the error model's, fed by block ru
 | Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
 | Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
 | Model against transistors, 16-level staircase | at most 1 LSB | 1 | 1 | 1 | staircase |
-| SNDR, 2.064 kHz full-scale tone, 4096 rows (model) | at least 60 dB | 62.5 | 62.2 | 61.1 | model |
+| SNDR, 2.064 kHz tone from 48 to 1840 LSB, 4096 rows (model) | | 62.5 | 62.2 | 61.1 | model |
 | SNDR at the worst of eight reset positions (model) | | 62.1 | 62.2 | 61.1 | model |
 | Logic testbench failures (59 cases) / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
 | Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.207 / 0.180 | | | flow |
-| Level 2000 read as over-range (project row) | over_range at least 1 | 1 | | | column |
 | Routing violations of the logic | 0 | 0 | | | flow |
 
 The specification states the power at tt alone, and the other corners are given in parentheses. The
@@ -79,7 +83,7 @@ dout = D_sig - D_rst stays under 2047.
 A pixel beyond the range has no stop in its signal conversion. The logic then takes 2047 as the
 signal code and sets over_range, so a saturated pixel reads 2047 - D_rst (1941 to 1942 at tt, 1927
 to 1928 at ss_cold) with over_range 1, darker than a pixel just inside the range. The project row
-input_over_range runs the column testbench at level 2000 at tt and reads over_range 1.
+row function_top runs the column testbench at levels 2000 and 2047 and fails.
 
 Outside CI, each on the revision its record names:
 

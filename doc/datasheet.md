@@ -86,8 +86,9 @@ at levels 0 to 1840 in the CI on revision 57c2aed (schematic with the extracted 
 
 Beyond the range the ramp returns before the comparator flips, and the signal conversion has no
 stop. The logic then takes 2047 as the signal code and sets over_range, so dout reads 2047 - D_rst,
-darker than a pixel just inside the range. The column testbench at level 2000 at tt reads
-over_range 1 (project row input_over_range).
+darker than a pixel just inside the range. The column testbench reads levels 2000 and 2047 as 1941
+at tt with over_range 1, so the function row at the top of the range fails (project row
+function_top).
 
 ## Results
 
@@ -110,7 +111,7 @@ extracted layout (capacitance only) and every other block a schematic.
 | Comparator noise (.noise estimate) | at most 150 uV | 93.4 | 81.5 | 114.2 | schematic, noise |
 | Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | schematic, stability |
 | Model against transistors, 16 levels | at most 1 LSB | 0 to 1 | 0 to 1 | 0 to 1 | schematic and model, staircase |
-| SNDR, 2.064 kHz full-scale tone, 4096 rows | at least 60 dB | 62.5 | 62.2 | 61.1 | model, model |
+| SNDR, 2.064 kHz tone from 48 to 1840 LSB, 4096 rows | | 62.5 | 62.2 | 61.1 | model, model |
 | SNDR, lowest of eight reset positions | | 62.1 | 62.2 | 61.1 | model, model |
 | ENOB / SFDR | | 10.09 / 80.0 dB | 10.03 / 76.2 dB | 9.86 / 80.7 dB | model, model |
 | INL / DNL, noiseless slow ramp | | 0.63 / 0.97 LSB | 0.16 / 0.11 LSB | 0.72 / 0.98 LSB | model, model |
@@ -214,4 +215,4 @@ changed what the process or the specification asked for.
 - Only the delay chain is drawn and extracted (capacitance only).
 - signoff/pending lists the plan's budgets that are missed (row CPU, trim CPU, output-stage current,
   arm window, delta, trip-delay match, an edge mismatch sample, the trim and chain spans, the CI
-  time) and the SNDR stretch goal. No limit of the specification is missed.
+  time) and the SNDR stretch goal. A full-scale tone (0 to 2047 LSB) fails the SNDR row, and levels above 2064 - D_rst read over-range, so the function rows at levels 2000 and 2047 fail too.
