@@ -5,6 +5,8 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import column_model  # noqa: E402
 import simulation  # noqa: E402
 import trim  # noqa: E402
 
@@ -32,7 +34,7 @@ WINDOW_RANGE = (50e-12, 650e-12)
 ROW = 170 * PERIOD
 RESET_FLIP = 804.25e-9  # 4.25 ns after a CNT_CLK edge, mid-code
 ROW_TARGETS = (("clk", 2016e-9), ("clkb", ROW + 2040e-9))
-UNFLIPS = (610e-9, 1664e-9)
+UNFLIPS = (610e-9, 1606e-9)  # in the row's two dips
 
 ROW_FIGURE = re.compile(r"^(code_error_lsb|(dout|ideal|flag|valid|lead_ps)_row\d)\s*=")
 LOGIC = ROOT / "build/rtl/column_logic.vvp"
@@ -197,7 +199,7 @@ def row_source(vdd, placed):
         rises.append(start + RESET_FLIP - placed["clk"]["delay"])
         rises.append(flip_source_time(edge, placed[target]["clock_offset"], placed[target]["delay"]))
         falls += [start + unflip for unflip in UNFLIPS]
-    return comparator_source(vdd, rises, falls, 2 * ROW + 26e-9)
+    return comparator_source(vdd, rises, falls, 2 * ROW + 10e-9)
 
 
 def main():
@@ -216,7 +218,7 @@ def main():
         # d_cosim finds the compiled logic through $ROOT, which only the deck's own text gets.
         body = body.replace(f".include {COSIM.relative_to(ROOT)}", COSIM.read_text())
         deck = simulation.assemble("Edge codes with the flip 50 ps before a CNT_CLK and a CNT_CLKb edge", header,
-                             netlist, body, {"vctrl_set": f"{vctrl:.6f}"})
+                             netlist, body, {"vctrl_set": f"{vctrl:.6f}", "cds_offset": column_model.CDS_OFFSET})
         log = simulation.simulate(folder, "row", deck)
         after_row = simulation.simulations_cpu_seconds()
     except (simulation.SimulationError, ValueError) as failure:

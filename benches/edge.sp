@@ -19,14 +19,12 @@ XCctrl vctrl 0 cap_cmim w=20u l=20u
 Rin in_src in 5k
 
 * CLOCKS AND ROW CONTROL
-* row_sync marks each row's first edge, the third pulse included, because the logic reads the second
-* row's signal conversion on that edge.
+* row_sync marks each row's first edge. The logic reads each row on its last edge.
 Vclk clk_src 0 pulse(0 {vddl} 15.95n 100p 100p 7.9n 16n)
 Rclk clk_src cnt_clk 500
 Vclkb clkb_src 0 pulse({vddl} 0 15.95n 100p 100p 7.9n 16n)
 Rclkb clkb_src cnt_clkb 500
-Vsync sync_src 0 pwl(0 0 4n 0 4.1n {vddl} 20n {vddl} 20.1n 0 2724n 0 2724.1n {vddl} 2740n {vddl} 2740.1n 0
-+ 5444n 0 5444.1n {vddl} 5460n {vddl} 5460.1n 0)
+Vsync sync_src 0 pwl(0 0 4n 0 4.1n {vddl} 20n {vddl} 20.1n 0 2724n 0 2724.1n {vddl} 2740n {vddl} 2740.1n 0)
 Rsync sync_src row_sync 1k
 Vrstn rstn_src 0 pwl(0 0 3n 0 3.1n {vddl})
 Rrstn rstn_src rst_n 1k
@@ -44,26 +42,27 @@ Xlogic cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q
 * holds the time step fine over each flip. d_cosim cannot restart after a reset, so both cases run
 * in one transient.
 .options method=gear reltol=1e-4
-.tran 1n 5466n 0 0.5n
-.csparam vhalf={vddl/2}
+.tran 1n 5450n 0 0.5n
+.csparam vhalf={vddl/2} cds_offset={cds_offset}
 
 .control
 save in start cnt_clk cnt_clkb qa qb d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 flag valid
 run
 
 * CASES
-* Row 1 is read on row 2's first edge (2736 ns), row 2 on the next row's first edge (5456 ns).
+* Row 1 is read on its last edge (2720 ns), row 2 on its own (5440 ns). The logic adds cds_offset,
+* the signal ramp's lead in a column row, to every difference of the two codes.
 foreach row 1 2
   if $row eq 1
     let from_rst = 700e-9
     let from_sig = 1700e-9
     let from_edge = 2015e-9
-    let tread = 2744e-9
+    let tread = 2728e-9
   else
     let from_rst = 3420e-9
     let from_sig = 4420e-9
     let from_edge = 4759e-9
-    let tread = 5464e-9
+    let tread = 5448e-9
   end
   let between = -1
   let lead = -1
@@ -89,7 +88,7 @@ foreach row 1 2
   if between lt 0 or lead lt -1e-9
     echo "error: row $row lost a start or clock crossing"
   else
-    let ideal = (between - 1056e-9)/0.5e-9
+    let ideal = (between - 1056e-9)/0.5e-9 + cds_offset
     let code_error = abs(dout - ideal)
     let lead_ps = lead*1e12
     echo "code_error_lsb = $&code_error"

@@ -156,16 +156,24 @@ COUNT_STEP = 8e-9  # one counter step, half a CNT_CLK period
 EDGE_GUARD = 50e-12  # a stop on a counter edge belongs to that edge's step
 TAPS = 16
 BITS = 11
-SIGNAL_START = 1056e-9  # the signal conversion starts this long after the reset conversion
+RESET_START = 624e-9  # count start edges after the row start
+SIGNAL_START = 1680e-9
+RESET_READ = 1664e-9  # read edges, each followed by a tdc_rst pulse
+SIGNAL_READ = 2720e-9  # the row's last edge, where the next row's auto-zero starts
+OUTPUT_READ = 2728e-9  # dout and the flags half a period after the signal read
+CLEARED = 1674e-9  # start low and the chain clear ahead of the signal count start
+DIP = 40e-9  # each dip starts this long before its ramp crosses the auto-zero level
 
 
 def column(row, settings):
-    """Figures of one CDS row of the column testbench, as (name, value) in print order."""
+    """Figures of one CDS row of the column testbench, as (name, value) in print order. The settings
+    give the row start t0 and each ramp's auto-zero crossing after it."""
     t0, level = settings["t0"], settings["level"]
     half_logic, half_analog = settings["vddl"] / 2, settings["vdd"] / 2
     time = row["time"]
-    start_rst, start_sig = t0 + 640e-9, t0 + 640e-9 + SIGNAL_START
-    row_end = t0 + 2736e-9
+    start_rst, start_sig = t0 + RESET_START, t0 + SIGNAL_START
+    cross_rst, cross_sig = t0 + settings["tcross_rst"], t0 + settings["tcross_sig"]
+    read_rst, row_end = t0 + RESET_READ, t0 + SIGNAL_READ
     figures = []
 
     def high(node, at):
@@ -176,7 +184,7 @@ def column(row, settings):
         return None if found is None or found > end else found
 
     # OUTPUT CODE
-    read = t0 + 2744e-9
+    read = t0 + OUTPUT_READ
     code = sum(high(f"d{bit}", read) << bit for bit in range(BITS))
     figures += [("code_error_lsb", abs(code - level)), ("code_lsb", code)]
     figures += [(name, high(node, read)) for name, node in (("valid", "valid"), ("flag", "flag"), ("over_range", "over_range"))]
@@ -197,21 +205,20 @@ def column(row, settings):
     figures.append(("output_stage_peak_ua", maximum(time, stage, t0, row_end) * 1e6))
 
     # TRIP DELAYS
-    # The ramp is back at its auto-zero level 8 ns after each conversion start, plus the level on signal.
-    # Above the input range the signal ramp returns before out rises, so that row has no signal flip
-    # and reads as the logic reports it. A reset conversion without a flip leaves no row readable.
-    read_rst = t0 + 1680e-9
-    flip_rst = rise(row["v(out)"], half_analog, t0 + 624e-9, read_rst)
+    # Each trip delay runs from the ramp's auto-zero crossing, plus the level on signal. Above the
+    # input range the signal ramp returns before out rises, so that row has no signal flip and reads
+    # as the logic reports it. A reset conversion without a flip leaves no row readable.
+    dip_sig = cross_sig - DIP
+    flip_rst = rise(row["v(out)"], half_analog, start_rst, dip_sig)
     if flip_rst is None:
-        raise MeasurementError(f"out in the reset conversion never rises through {half_analog:g} before {read_rst:g}")
-    flip_sig = rise(row["v(out)"], half_analog, read_rst, row_end)
-    trip_rst = start_rst + 8e-9
-    trip_sig = start_sig + 8e-9 + level * LSB_TIME
+        raise MeasurementError(f"out in the reset conversion never rises through {half_analog:g} before {dip_sig:g}")
+    flip_sig = rise(row["v(out)"], half_analog, dip_sig, row_end)
+    trip_sig = cross_sig + level * LSB_TIME
     figures.append(("signal_flip", int(flip_sig is not None)))
-    figures.append(("trip_delay_rst_ns", (flip_rst - trip_rst) * 1e9))
+    figures.append(("trip_delay_rst_ns", (flip_rst - cross_rst) * 1e9))
     if flip_sig is not None:
         figures.append(("trip_delay_sig_ns", (flip_sig - trip_sig) * 1e9))
-        figures.append(("flip_ps", (flip_sig - flip_rst - SIGNAL_START - level * LSB_TIME) * 1e12))
+        figures.append(("flip_ps", (flip_sig - flip_rst - (cross_sig - cross_rst) - level * LSB_TIME) * 1e12))
 
     # CODES FROM THE LATCHES
     # Each conversion's code is its stopping edge less the taps that the edge had passed. A stop up to
@@ -223,7 +230,7 @@ def column(row, settings):
     stop_sig = rise(stops, half_logic, start_sig, row_end + EDGE_GUARD)
     figures.append(("signal_stop", int(stop_sig is not None)))
     codes = []
-    for name, start, stop, frozen in (("rst", start_rst, stop_rst, t0 + 1678e-9), ("sig", start_sig, stop_sig, t0 + 2734e-9)):
+    for name, start, stop, frozen in (("rst", start_rst, stop_rst, read_rst - 2e-9), ("sig", start_sig, stop_sig, row_end - 2e-9)):
         if stop is None:
             continue
         edge = COUNT_STEP * math.floor((stop - start - EDGE_GUARD) / COUNT_STEP)
@@ -233,9 +240,9 @@ def column(row, settings):
     figures += [(f"stop_edge_{name}_ns", edge * 1e9) for name, edge, _ in codes]
 
     # CLEARING BEFORE THE SIGNAL CONVERSION
-    cleared = t0 + 1690e-9
-    figures.append(("start_low_1690", 1 - high("start", cleared)))
-    figures.append(("tap16_low_1690", 1 - high("xcol.tap16", cleared)))
+    cleared = t0 + CLEARED
+    figures.append(("start_low_1674", 1 - high("start", cleared)))
+    figures.append(("tap16_low_1674", 1 - high("xcol.tap16", cleared)))
     return figures
 
 
@@ -243,7 +250,7 @@ def column_run(folder):
     folder = pathlib.Path(folder)
     path = folder / "column_settings.txt"
     values = read_values(path)
-    settings = {name: need(values, name, path) for name in ("t0", "level", "vdd", "vddl")}
+    settings = {name: need(values, name, path) for name in ("t0", "level", "vdd", "vddl", "tcross_rst", "tcross_sig")}
     return column(read_table(folder / "column_row.txt"), settings)
 
 

@@ -9,7 +9,7 @@ The review of the first landing added D1 to D5, and a review of the plan's addit
 redesign), and a review of the plan's section on work beyond the specification added Q1 and Q2 (Q3
 and Q4 belong to the fast row). The review of the third landing added D11 to D15, and a review of
 the plan's revised sign-off cost added three cases of its own, marked R1 (cost) to R3 (cost) to
-tell them from the plan review's R1 to R3.
+tell them from the plan review's R1 to R3. D16 came with the full-scale rows.
 
 .. list-table::
    :header-rows: 1
@@ -177,8 +177,7 @@ tell them from the plan review's R1 to R3.
      - a user cannot know where the code space ends
      - The README and datasheet give the range at each corner from the rows' D_rst, and what dout and
        over_range read beyond it. The column testbench reads such a row as the logic reports it.
-     - project row input_over_range, column testbench at level 2000 at tt (over_range 1 in CI on
-       a046e62, dout 1941 in a hand run);
+     - project row function_top, column testbench at levels 2000 and 2047 at every corner (D16);
        tests/test_measure.py over-range case
    * - D8
      - The trim search and the chain testbench read spans up to 151 ps apart at the same vctrl
@@ -255,7 +254,7 @@ tell them from the plan review's R1 to R3.
        2064 - D_rst at each corner, and say what a saturated pixel reads today. The logic change
        that makes it 2047 belongs to the fast row.
      - README and datasheet, Input range, from the column rows' D_rst (CI on 57c2aed: D_rst 105 to 106, 119 to 120 and
-       100 to 101 LSB, so the range ends at 1958, 1944 and 1963 LSB); project row input_over_range
+       100 to 101 LSB, so the range ends at 1958, 1944 and 1963 LSB); superseded by D16
    * - R1 (cost)
      - A staircase run of 16 rows takes 34 to 50 minutes on a loaded machine, past signoff's 30-minute
        time-out, and the row stood after 54 other runs.
@@ -280,3 +279,8 @@ tell them from the plan review's R1 to R3.
        failing when their count differs from the levels in the folder's name.
      - tests/test_datasheet_plots.py (a two-level folder gives two points a corner, a garbled line
        and a short run fail); make datasheet-plots on the CI's runs; make datasheet-plots on the runs of the CI on 57c2aed drew doc/staircase.png with 16 points a corner
+   * - D16
+     - Levels above 2064 - D_rst read over-range, and the full-scale tone read 29.5 dB.
+     - breaks function and SNDR at full scale
+     - The signal ramp leads its window, CDS adds the 133 LSB back, and no stop reads 2047.
+     - project rows function_top and sndr_full_scale

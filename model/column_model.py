@@ -14,7 +14,9 @@ TAPS = 16
 LAST_EDGE = 129  # half-period edges read in one conversion: 64 counts, then the CNT_CLKb edge after them
 READ_EDGE = 130  # the CNT_CLK edge that reads the conversion
 FULL_CODE = 2047
-RAMP_AT_TRIP_NS = 8.0  # ramp back at its auto-zero level after the count start edge
+RESET_RAMP_NS = 24.0  # reset ramp crosses its auto-zero level after that conversion's start edge
+SIGNAL_RAMP_NS = -42.5  # signal ramp crosses it before that conversion's start edge
+CDS_OFFSET = round((RESET_RAMP_NS - SIGNAL_RAMP_NS) / LSB_NS)  # added to D_sig - D_rst
 ROW_US = 2.72
 
 # TONE
@@ -150,16 +152,16 @@ class Stops:
 def stop(chain, start_ns):
     """The first CNT_CLK or CNT_CLKb edge more than the arm window after the chain start stops the
     chain, and the taps whose own delay lies before that edge plus delta are frozen high. start_ns is
-    the chain start after the count start edge."""
+    the chain start after the count start edge. A chain that started before that edge waits for arm,
+    which rises just after it, and stops on the first CNT_CLKb edge with every tap high."""
     start = np.atleast_1d(np.asarray(start_ns, dtype=float))
-    if np.any(start < 0):
-        raise ValueError("a conversion started before its count start edge")
     arm = np.asarray(chain.arm_ns)
     delta = np.asarray(chain.delta_ns)
     taps = np.asarray(chain.taps_ns)
 
-    edge = np.floor(start / HALF_NS).astype(int) + 1
-    lead = edge * HALF_NS - start
+    armed = np.maximum(start, 0.0)
+    edge = np.floor(armed / HALF_NS).astype(int) + 1
+    lead = edge * HALF_NS - armed
     edge = np.where(lead > arm[edge % 2], edge, edge + 1)
     window = edge * HALF_NS - start + delta[edge % 2]
     frozen = taps[np.newaxis, :] < window[:, np.newaxis]
@@ -185,11 +187,12 @@ def conversion_code(stops):
 
 
 def cds(reset, signal):
-    """Output code, flag and over-range of a row from its two conversions, as the logic forms them."""
-    difference = conversion_code(signal) - conversion_code(reset)
-    dout = np.clip(difference, 0, FULL_CODE)
-    flag = (reset.ones == TAPS) | (signal.ones == TAPS)
+    """Output code, flag and over-range of a row from its two conversions, as the logic forms them.
+    A conversion with no stop reads full scale."""
+    difference = conversion_code(signal) - conversion_code(reset) + CDS_OFFSET
     over_range = reset.over | signal.over
+    dout = np.where(over_range, FULL_CODE, np.clip(difference, 0, FULL_CODE))
+    flag = (reset.ones == TAPS) | (signal.ones == TAPS)
     return dout, flag, over_range
 
 
@@ -207,8 +210,8 @@ def starts(column, level, reset_shift_lsb=0.0, rng=None):
     ramp slope of one LSB per 500 ps."""
     level = np.atleast_1d(np.asarray(level, dtype=float))
     trip_rst, trip_sig = trip(column, level)
-    reset = RAMP_AT_TRIP_NS + trip_rst + reset_shift_lsb * LSB_NS
-    signal = RAMP_AT_TRIP_NS + level * LSB_NS + trip_sig
+    reset = RESET_RAMP_NS + trip_rst + reset_shift_lsb * LSB_NS
+    signal = SIGNAL_RAMP_NS + level * LSB_NS + trip_sig
     if rng is not None and column.noise_uv > 0:
         sigma_ns = column.noise_uv / LSB_UV * LSB_NS
         reset = reset + rng.normal(0.0, sigma_ns, level.shape)
@@ -314,15 +317,15 @@ def worst_reset_sndr(column, seed=1, positions=RESET_POSITIONS):
     return min(found)
 
 
-def linearity(column, steps_per_lsb=64, low=-16.0, high=TONE_HIGH + 16):
-    """DNL and INL in LSB from the code density of a noiseless slow ramp, over the codes inside the
-    ramp's range. The top lies past the tone's range but short of the levels whose signal conversion
-    runs out of counts. A missing code reads a DNL of -1."""
+def linearity(column, steps_per_lsb=64, low=-16.0, high=FULL_CODE - 16):
+    """DNL and INL in LSB from the code density of a noiseless slow ramp from below the range to 16
+    LSB short of its top, over the codes between the ramp's first and last. The top codes are left
+    out, because a slow corner reads its last levels as full scale. A missing code reads a DNL of -1."""
     levels = np.arange(low, high, 1.0 / steps_per_lsb)
     codes = convert(column, levels)
-    if codes[0] != 0 or codes[-1] < 2:
-        raise ValueError("the slow ramp does not start at code 0 and rise")
-    hits = np.bincount(codes, minlength=codes[-1] + 1)[1:codes[-1]]
+    if codes[-1] - codes[0] < 3:
+        raise ValueError("the slow ramp's codes do not rise")
+    hits = np.bincount(codes, minlength=codes[-1] + 1)[codes[0] + 1:codes[-1]]
     dnl = hits / hits.mean() - 1
     inl = np.concatenate(([0.0], np.cumsum(dnl)))  # at each code's lower transition
     return inl, dnl

@@ -7,8 +7,8 @@ import numpy as np
 import column_model as model
 
 PS_PER_NS = 1000
-ROW_CLOCKS = 170  # 2.72 us, the next row's first edge reads the signal conversion
-GAP_ROW_CLOCKS = 171  # row_sync low on the read edge, as in the single-row column testbench
+ROW_CLOCKS = 170  # 2.72 us, the row's last edge reads the signal conversion
+GAP_ROW_CLOCKS = 171  # one idle edge before the next row_sync
 LATE_ROW_CLOCKS = 180
 MAX_ROW_CLOCKS = 480
 IDLE_ROW_CLOCKS = 400  # row_sync missing for more than a row
@@ -16,7 +16,7 @@ ABORT_PHASE = 80  # rst_n falls inside the reset conversion's count
 RESET_PHASE_LIMIT = ROW_CLOCKS - 4
 
 # TONE ROWS
-# The trip delay puts the reset code near 105 LSB.
+# The trip delay puts the reset code near 137 LSB and the signal code of level 0 near 4 LSB.
 TONE_ROWS = 32
 TONE_SEED = 7
 TRIP_RST_NS = 44.6
@@ -27,6 +27,8 @@ NOISE_UV = 93.4
 NO_FLIP_NS = 1100.0  # past the last edge a conversion reads
 OUTSIDE_NS = 0.05  # beyond the arm window, either way
 MID_RESET_NS = 60.25
+EARLY_NS = -3.0  # a signal flip before its count start edge
+TDC_RELEASE_NS = 1.0  # the latches follow the taps once tdc_rst falls after the start edge
 
 FIELDS = 19
 LABEL = re.compile(r"^[a-z][a-z0-9_]{0,23}$")
@@ -88,7 +90,7 @@ def conversion(chain, edge, taps, start_ns):
     to_sampling = model.HALF_NS if edge % 2 else model.PERIOD_NS
     if stop_ns >= to_sampling:
         raise VectorError("a stop delay reaches the CNT_CLK edge that samples it")
-    settle_ns = start_ns + max(frozen) - edge * model.HALF_NS if frozen else 0.0
+    settle_ns = max(start_ns + max(frozen), TDC_RELEASE_NS) - edge * model.HALF_NS if frozen else 0.0
     return Conversion(edge, round(stop_ns * PS_PER_NS), round(other_ns * PS_PER_NS), q, round(settle_ns * PS_PER_NS))
 
 
@@ -146,7 +148,7 @@ def tone_cases(chain, rows=TONE_ROWS, seed=TONE_SEED):
 
 def edge_cases(chain):
     """Flips either side of the arm window of each clock, full chains, missing stops, both clamps,
-    the first and last edges, a bubble, a late row_sync, a reset inside a row and rows of 170 clocks
+    the first and last edges, a signal flip before its start edge, a bubble, a late row_sync, a reset inside a row and rows of 170 clocks
     after rows of 171."""
     clk, clkb = chain.arm_ns
     half = model.HALF_NS
@@ -166,6 +168,7 @@ def edge_cases(chain):
         Case("clamp_high", gap, 0.4, 129 * half - clkb - OUTSIDE_NS),
         Case("first_edges", gap, 0.4, 8.3),
         Case("first_clkb_edges", gap, 0.4, 0.9),
+        Case("signal_before_start", gap, mid, EARLY_NS),
         Case("reset_last_clk_edge", gap, 128 * half - 1.83, 129 * half - 1.67),
         Case("last_clkb_edges", gap, 129 * half - 1.67, 129 * half - 0.83),
         Case("signal_last_clk_edge", gap, mid, 128 * half - 2.13),

@@ -18,11 +18,19 @@ module column_logic (
 );
 
   // ROW PHASES
-  localparam int unsigned LAST_PHASE = 170;  // last count edge, also the next row's p = 0 in a row of 170 clocks
-  localparam int unsigned RESET_START = 40;
-  localparam int unsigned RESET_READ = 105;
-  localparam int unsigned SIGNAL_START = 106;
+  // Each conversion counts 64 edges after its start edge, and a stop on the CNT_CLKb edge after
+  // the last one is still read. The signal conversion is read on the row's last edge, where the
+  // next row's auto-zero starts.
+  localparam int unsigned RESET_START = 39;
+  localparam int unsigned RESET_READ = 104;
+  localparam int unsigned SIGNAL_START = 105;
+  localparam int unsigned LAST_PHASE = 169;  // last count edge
   localparam int unsigned FULL_CODE = 2047;
+
+  // The signal conversion's ramp crosses its auto-zero level 42.5 ns before that conversion's start
+  // edge, and the reset conversion's 24 ns after its own, so the signal code is short by 133 LSB.
+  // That keeps the reset code and the whole 11-bit range inside one window of 64 counts.
+  localparam int CDS_OFFSET = 133;
 
   logic [7:0]  phase;
   logic        running;
@@ -36,7 +44,7 @@ module column_logic (
 
   // PHASE OF THIS EDGE
   // The edge after the last count edge reads the signal conversion whatever row_sync does there,
-  // because in a row of 170 clocks it is already the next row's first edge, with row_sync high.
+  // so that a row of 169 clocks is read too.
   logic [7:0] edge_phase;
   logic       wrap;
 
@@ -94,11 +102,14 @@ module column_logic (
   end
 
   // CDS DIFFERENCE
+  // A conversion with no stop reads full scale, so a saturated pixel is never darker than one
+  // just inside the range.
   logic signed [13:0] difference;
   logic [10:0]        dout_next;
 
-  assign difference = code - reset_code;
-  assign dout_next = difference < 0 ? 11'd0 :
+  assign difference = code - reset_code + 14'(CDS_OFFSET);
+  assign dout_next = code_over || reset_over ? 11'(FULL_CODE) :
+                     difference < 0 ? 11'd0 :
                      difference > $signed(14'(FULL_CODE)) ? 11'(FULL_CODE) : difference[10:0];
 
   // REGISTERS

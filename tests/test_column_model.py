@@ -12,7 +12,7 @@ import column_model as model  # noqa: E402
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "model"
 
 
-def column(noise_uv=0.0, trip_ns=30.0, chain=None):
+def column(noise_uv=0.0, trip_ns=45.0, chain=None):
     return model.Column(chain or model.ideal_chain(), ((0, trip_ns, trip_ns), (2047, trip_ns, trip_ns)), noise_uv)
 
 
@@ -44,7 +44,6 @@ def test_sine_fit_finds_amplitude_offset_and_frequency():
     assert w / (2 * math.pi) == pytest.approx(2070.0, rel=1e-7)
 
 
-@pytest.mark.xfail(strict=True, reason="the signal window ends at 2064 - D_rst, so the full-scale tone is clipped")
 def test_doubled_noise_lowers_sndr_by_its_equation():
     # With noise of 2 LSB or more in each conversion, both quantisers are dithered, so the output
     # noise power is 2 sigma^2 + 2/12 LSB^2 and the tone's power is 1023.5^2/2.
@@ -132,7 +131,7 @@ def test_no_stop_reads_full_code_and_over_range():
     late = model.stop(chain, [8 * 129 - 0.1, 8 * 131.0])
     assert late.over.tolist() == [True, True]
     assert late.ones.tolist() == [16, 0]
-    assert dout.tolist() == [model.FULL_CODE - 82]
+    assert dout.tolist() == [model.FULL_CODE]
 
 
 def test_last_edge_still_stops():
@@ -144,24 +143,26 @@ def test_last_edge_still_stops():
 
 def test_cds_clamps_at_both_ends():
     chain = model.ideal_chain()
-    reset = model.stop(chain, [60.0, 10.0])
-    signal = model.stop(chain, [40.0, 8 * 129 - 1.0])
-    big = model.stop(chain, [10.0, 10.0])
+    reset = model.stop(chain, [200.0, 10.0, 60.0])
+    signal = model.stop(chain, [40.0, 8 * 129 - 1.0, 40.0])
     dout, _, _ = model.cds(reset, signal)
     assert dout[0] == 0
-    assert dout[1] == model.conversion_code(signal)[1] - model.conversion_code(big)[1]
+    assert dout[1] == model.FULL_CODE
+    assert dout[2] == model.conversion_code(signal)[2] - model.conversion_code(reset)[2] + 133
     full = np.ones((2, model.TAPS), dtype=bool)
     reset = model.Stops(np.array([1, 0]), full)
     signal = model.Stops(np.array([129, 10]), np.zeros((2, model.TAPS), dtype=bool))
     dout, flag, over_range = model.cds(reset, signal)
-    assert dout.tolist() == [model.FULL_CODE, 0]
+    assert dout.tolist() == [model.FULL_CODE, model.FULL_CODE]
     assert over_range.tolist() == [False, True]
     assert flag.tolist() == [True, True]
 
 
-def test_conversion_before_its_start_edge_fails():
-    with pytest.raises(ValueError):
-        model.stop(model.ideal_chain(), [-1.0])
+def test_chain_started_before_its_start_edge_stops_full_on_the_first_clkb_edge():
+    found = model.stop(model.ideal_chain(), [-3.0, -0.2, 0.3])
+    assert found.edge.tolist() == [1, 1, 1]
+    assert found.ones.tolist() == [16, 16, 15]
+    assert model.conversion_code(found).tolist() == [0, 0, 1]
 
 
 # LINEARITY
@@ -237,3 +238,15 @@ def test_stage_spread_draw_is_fixed_by_its_seed():
     second = model.with_stage_spread(column(), 0.014, seed=5)
     assert first.chain.taps_ns == second.chain.taps_ns
     assert first.chain.taps_ns != model.ideal_chain().taps_ns
+
+
+def test_linearity_of_codes_that_do_not_rise_fails():
+    with pytest.raises(ValueError):
+        model.linearity(column(trip_ns=2000.0))
+
+
+def test_linearity_starts_at_a_bottom_clamp_above_zero():
+    # The signal conversion's chain starts 0.5 ns ahead of its count start, so the lowest levels read 1.
+    inl, dnl = model.linearity(column(trip_ns=42.0))
+    assert model.convert(column(trip_ns=42.0), [-16.0])[0] == 1
+    assert abs(inl).max() < 0.02 and abs(dnl).max() < 0.02

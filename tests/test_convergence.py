@@ -23,23 +23,24 @@ def row(folder, shift=0.0, code=1024, events=None):
     times = {name: time + shift for name, time in times.items()}
     waves = {
         "v(out)": [(0.0, 0.0)] + write_cases.edge(times["flip_rst"], 0, VDD, True)
-        + write_cases.edge(T0 + 1670e-9, 0, VDD, False) + write_cases.edge(times["flip_sig"], 0, VDD, True),
+        + write_cases.edge(T0 + 1600e-9, 0, VDD, False) + write_cases.edge(times["flip_sig"], 0, VDD, True),
         "v(start)": [(0.0, 0.0)] + write_cases.edge(times["start_rst"], 0, VDDL, True)
-        + write_cases.edge(T0 + 1672e-9, 0, VDDL, False) + write_cases.edge(times["start_sig"], 0, VDDL, True),
+        + write_cases.edge(T0 + 1602e-9, 0, VDDL, False) + write_cases.edge(times["start_sig"], 0, VDDL, True),
         "v(xcol.tap16)": [(0.0, 0.0)] + write_cases.edge(times["tap16_rst"], 0, VDDL, True)
-        + write_cases.edge(T0 + 1682e-9, 0, VDDL, False) + write_cases.edge(times["tap16_sig"], 0, VDDL, True),
+        + write_cases.edge(T0 + 1612e-9, 0, VDDL, False) + write_cases.edge(times["tap16_sig"], 0, VDDL, True),
         "v(qa)": [(0.0, 0.0)] + write_cases.edge(times["stop_rst"], 0, VDDL, True)
-        + write_cases.edge(T0 + 1685e-9, 0, VDDL, False),
+        + write_cases.edge(T0 + 1669e-9, 0, VDDL, False),
         "v(qb)": [(0.0, 0.0)] + write_cases.edge(times["stop_sig"], 0, VDDL, True),
     }
     for bit in range(11):
-        waves[f"v(d{bit})"] = write_cases.steps(0.0, [(T0 + 2740e-9, VDDL if code >> bit & 1 else 0.0)])
+        waves[f"v(d{bit})"] = write_cases.steps(0.0, [(T0 + 2724e-9, VDDL if code >> bit & 1 else 0.0)])
     corners = {0.0, T0 + 2760e-9, *(time for points in waves.values() for time, _ in points)}
     grid = np.array(sorted({round(time, 15) for time in corners}))
     columns = [(name, write_cases.piecewise(points)[1](grid)) for name, points in waves.items()]
     folder = pathlib.Path(folder)
     write_cases.write_table(folder / "column_row.txt", "time", grid, columns)
-    write_cases.write_values(folder / "column_settings.txt", {"t0": T0, "level": 1024, "vdd": VDD, "vddl": VDDL})
+    write_cases.write_values(folder / "column_settings.txt", {"t0": T0, "level": 1024, "vdd": VDD, "vddl": VDDL,
+                                                                "tcross_rst": 648e-9, "tcross_sig": 1637.5e-9})
     (folder / "run.log").write_text(LOG)
     return folder
 

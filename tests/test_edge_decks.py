@@ -38,19 +38,19 @@ def levels(name, node, steps):
 
 # ROW MEASUREMENTS
 
-def row_deck(tsig2, dout2=361):
-    lines = ["Edge row measurement check", f".param vddl={VDDL}"]
-    lines.append(crossing("start", "start", [804.25e-9, 1664.5e-9, 2015.95e-9, 2721e-9,
-                                            3524.25e-9, 4384.5e-9, tsig2, 5441e-9]))
+def row_deck(tsig2, dout2=494):
+    lines = ["Edge row measurement check", f".param vddl={VDDL} cds_offset=133"]
+    lines.append(crossing("start", "start", [804.25e-9, 1600.5e-9, 2015.95e-9, 2721e-9,
+                                            3524.25e-9, 4320.5e-9, tsig2, 5441e-9]))
     lines.append("Vclk cnt_clk 0 pulse(0 1.2 15.95n 100p 100p 7.9n 16n)")
     lines.append("Vclkb cnt_clkb 0 pulse(1.2 0 15.95n 100p 100p 7.9n 16n)")
     for node in ("in", "qa", "qb", "flag"):
         lines.append(f"V{node} {node} 0 0")
-    lines.append(levels("valid", "valid", [(5455e-9, VDDL)]))
+    lines.append(levels("valid", "valid", [(5441e-9, VDDL)]))
     for bit in range(11):
-        steps = [(2740e-9, VDDL if 312 >> bit & 1 else 0.0), (5460e-9, VDDL if dout2 >> bit & 1 else 0.0)]
+        steps = [(2724e-9, VDDL if 445 >> bit & 1 else 0.0), (5444e-9, VDDL if dout2 >> bit & 1 else 0.0)]
         lines.append(levels(f"d{bit}", f"d{bit}", steps))
-    lines.append(".tran 1n 5466n")
+    lines.append(".tran 1n 5450n")
     lines.append(measurements("benches/edge.sp"))
     return "\n".join(lines) + "\n"
 
@@ -60,11 +60,11 @@ def test_row_measurements_known_answer(tmp_path):
     lines = [line.strip() for line in log.splitlines() if edge.ROW_FIGURE.match(line.strip())]
     errors = [float(line.split("=")[1]) for line in lines if line.startswith("code_error_lsb")]
     found = simulation.figures("\n".join(lines))
-    # row 1: between 2015.95 - 804.25 = 1211.70 ns, ideal 311.40; row 2: 1235.68 ns, ideal 359.36
+    # row 1: between 2015.95 - 804.25 = 1211.70 ns, ideal 311.40 + 133; row 2: 1235.68 ns, ideal 359.36 + 133
     assert errors == pytest.approx([0.6, 1.64], abs=2e-3)
-    assert found["dout_row1"] == 312
-    assert found["dout_row2"] == 361
-    assert found["ideal_row2"] == pytest.approx(359.36, abs=2e-3)
+    assert found["dout_row1"] == 445
+    assert found["dout_row2"] == 494
+    assert found["ideal_row2"] == pytest.approx(492.36, abs=2e-3)
     # row 1 aims at the CNT_CLK edge at 2016 ns, row 2 at the CNT_CLKb edge at 4760 ns
     assert found["lead_ps_row1"] == pytest.approx(50.0, abs=0.5)
     assert found["lead_ps_row2"] == pytest.approx(70.0, abs=0.5)

@@ -27,36 +27,43 @@ def test_stop_just_after_a_cnt_clk_edge():
     assert row.signal == logic_vectors.Conversion(24, 300, 300, 0, 0)
     assert row.signal.clock == "a"
     assert row.reset == logic_vectors.Conversion(8, 300, 300, 0x007F, -250)
-    assert (row.dout, row.flag, row.over_range) == (384 - 121, 0, 0)
+    assert (row.dout, row.flag, row.over_range) == (384 - 121 + 133, 0, 0)
 
 
 def test_stop_by_cnt_clkb():
     row = one_row(404.3)
     assert row.signal == logic_vectors.Conversion(51, 300, 300, 0x007F, -200)
     assert row.signal.clock == "b"
-    assert row.dout == 32 * 25 + 16 - 7 - 121
+    assert row.dout == 32 * 25 + 16 - 7 - 121 + 133
 
 
 def test_flip_inside_the_window_reads_a_full_chain_on_the_other_clock():
     before_clk = one_row(40 * 8.0 - 0.2 + 0.05)
     assert before_clk.signal == logic_vectors.Conversion(41, 300, 300, 0xFFFF, -150)
-    assert (before_clk.dout, before_clk.flag) == (640 - 121, 1)
+    assert (before_clk.dout, before_clk.flag) == (640 - 121 + 133, 1)
     before_clkb = one_row(41 * 8.0 - 0.2 + 0.05)
     assert before_clkb.signal.edge == 42 and before_clkb.signal.clock == "a"
-    assert (before_clkb.dout, before_clkb.flag) == (656 - 121, 1)
+    assert (before_clkb.dout, before_clkb.flag) == (656 - 121 + 133, 1)
 
 
-def test_missing_stop_reads_the_full_code_and_over_range():
+def test_missing_stop_reads_full_scale_and_over_range():
     row = one_row(logic_vectors.NO_FLIP_NS)
     assert row.signal == logic_vectors.NO_STOP
-    assert (row.dout, row.flag, row.over_range) == (2047 - 121, 0, 1)
+    assert (row.dout, row.flag, row.over_range) == (2047, 0, 1)
     reset_missing = one_row(404.3, reset_ns=logic_vectors.NO_FLIP_NS)
-    assert (reset_missing.dout, reset_missing.over_range) == (0, 1)
+    assert (reset_missing.dout, reset_missing.over_range) == (2047, 1)
+
+
+def test_signal_flip_before_its_start_edge_reads_a_full_chain_on_the_first_clkb_edge():
+    row = one_row(logic_vectors.EARLY_NS)
+    assert row.signal == logic_vectors.Conversion(1, 300, 300, 0xFFFF, -3000)
+    assert (row.dout, row.flag, row.over_range) == (16 - 16 - 121 + 133, 1, 0)
 
 
 def test_last_edges_and_the_upper_clamp():
-    last_clk = one_row(128 * 8.0 - 2.13)
-    assert (last_clk.signal.edge, last_clk.signal.q, last_clk.dout) == (128, 0x000F, 2048 - 4 - 121)
+    last_clk = one_row(128 * 8.0 - 2.13, reset_ns=80.25)
+    assert last_clk.reset == logic_vectors.Conversion(11, 300, 300, 0x7FFF, -250)
+    assert (last_clk.signal.edge, last_clk.signal.q, last_clk.dout) == (128, 0x000F, 2048 - 4 - 161 + 133)
     clamped = one_row(129 * 8.0 - 0.25, reset_ns=0.4)
     assert (clamped.reset.edge, clamped.reset.q, clamped.signal.edge) == (1, 0x7FFF, 129)
     assert clamped.dout == 2047
@@ -105,7 +112,7 @@ def test_all_rows_hold_every_named_case():
 
 def test_line_and_round_trip(tmp_path):
     rows = logic_vectors.read(CASES / "three_rows.txt")
-    assert logic_vectors.line(rows[1]) == "clkb_full 170 0 a 8 300 300 007f -250 a 42 300 300 ffff -150 535 1 1 0"
+    assert logic_vectors.line(rows[1]) == "clkb_full 170 0 a 8 300 300 007f -250 a 42 300 300 ffff -150 668 1 1 0"
     written = logic_vectors.rows_from(CHAIN, [logic_vectors.Case("clk_stop", 171, MID, 191.75),
                                               logic_vectors.Case("clkb_full", 170, MID, 327.85),
                                               logic_vectors.Case("no_stop", 171, MID, 1100.0)])
@@ -192,7 +199,7 @@ def test_testbench_reports_a_wrong_expectation(tmp_path):
     text = logic.simulate(logic.CHECKING_BENCH, tmp_path, [f"+vectors={CASES / 'wrong_dout.txt'}"])
     failures, cases, lines = logic.checking_result(text, rows)
     assert (failures, cases) == (1, 3)
-    assert lines[0].startswith("FAIL case 2 clkb_full: dout 535 valid 1 flag 1 over_range 0 after the read")
+    assert lines[0].startswith("FAIL case 2 clkb_full: dout 668 valid 1 flag 1 over_range 0 after the read")
 
 
 def test_testbench_refuses_a_garbled_vectors_file(tmp_path):

@@ -140,15 +140,15 @@ def test_average_and_maximum_keep_to_their_window():
 
 # COLUMN ROW
 # level 1024 read as 1021, 15 uA from vdda at 3.3 V and 5 uA from vddl at 1.2 V, output stage 1.5 uA
-# with a 2 ns triangle of 2 uA, flips 0.3 and 0.45 ns after their trip points, stops on edges 24 and
+# with a 2 ns triangle of 2 uA, flips 0.3 and 0.45 ns after their trip points, stops on edges 40 and
 # 536 ns with 5 and 9 taps set.
 
 COLUMN = {
     "code_error_lsb": 3, "code_lsb": 1021, "valid": 1, "flag": 0, "over_range": 0,
-    "analog_power_uw": 55.5, "power_vdda_uw": 49.5, "power_vddl_uw": 6.0, "output_stage_current_ua": 1.5 + 2 * 2e-9 / 2 / 2736e-9, "output_stage_peak_ua": 3.5,
+    "analog_power_uw": 55.5, "power_vdda_uw": 49.5, "power_vddl_uw": 6.0, "output_stage_current_ua": 1.5 + 2 * 2e-9 / 2 / 2720e-9, "output_stage_peak_ua": 3.5,
     "signal_flip": 1, "trip_delay_rst_ns": 0.3, "trip_delay_sig_ns": 0.45, "flip_ps": 150.0,
-    "signal_stop": 1, "d_rst": 43, "d_sig": 1063, "stop_edge_rst_ns": 24.0, "stop_edge_sig_ns": 536.0,
-    "start_low_1690": 1, "tap16_low_1690": 0,
+    "signal_stop": 1, "d_rst": 75, "d_sig": 1063, "stop_edge_rst_ns": 40.0, "stop_edge_sig_ns": 536.0,
+    "start_low_1674": 1, "tap16_low_1674": 0,
 }
 
 
@@ -164,7 +164,8 @@ def test_column_code_follows_each_bit(tmp_path):
 
 def test_column_code_error_is_unsigned(tmp_path):
     folder = case(tmp_path, "column")
-    (folder / "column_settings.txt").write_text("t0 = 1.6e-07\nlevel = 1.018000e+03\nvdd = 3.3\nvddl = 1.2\n")
+    (folder / "column_settings.txt").write_text("t0 = 1.6e-07\nlevel = 1.018000e+03\nvdd = 3.3\nvddl = 1.2\n"
+                                                "tcross_rst = 6.48e-07\ntcross_sig = 1.6375e-06\n")
     found = figures(measure.column_run(folder))
     assert found["code_error_lsb"] == [3]
 
@@ -173,7 +174,7 @@ def test_column_stop_just_past_an_edge_belongs_to_it(tmp_path):
     folder = case(tmp_path, "column")
     path = folder / "column_row.txt"
     time = column_of(path, "time")
-    start_sig = 160e-9 + 1696e-9
+    start_sig = 160e-9 + 1680e-9
     # qb moved from 544.04 ns to 544.1 ns after the signal conversion start, past the 50 ps guard
     replace_column(path, "v(qb)", np.interp(time, [0, start_sig + 544.06e-9, start_sig + 544.14e-9], [0, 0, 1.2]))
     found = figures(measure.column_run(folder))
@@ -190,15 +191,15 @@ def test_column_without_a_reset_flip_or_stop_fails(tmp_path, folder_name, vector
         measure.column_run(folder)
 
 
-# Level 2000 over the range: the reset conversion as above, no signal flip and no signal stop, and
-# the logic's 2047 - 43 = 2004 with over_range set.
+# Level 2046 at the top of the range: the reset conversion as above, no signal flip and no signal
+# stop, and the logic's full scale 2047 with over_range set.
 
 OVER_RANGE = {
-    "code_error_lsb": 4, "code_lsb": 2004, "valid": 1, "flag": 0, "over_range": 1,
-    "analog_power_uw": 55.5, "power_vdda_uw": 49.5, "power_vddl_uw": 6.0, "output_stage_current_ua": 1.5 + 2 * 2e-9 / 2 / 2736e-9, "output_stage_peak_ua": 3.5,
+    "code_error_lsb": 1, "code_lsb": 2047, "valid": 1, "flag": 0, "over_range": 1,
+    "analog_power_uw": 55.5, "power_vdda_uw": 49.5, "power_vddl_uw": 6.0, "output_stage_current_ua": 1.5 + 2 * 2e-9 / 2 / 2720e-9, "output_stage_peak_ua": 3.5,
     "signal_flip": 0, "trip_delay_rst_ns": 0.3,
-    "signal_stop": 0, "d_rst": 43, "stop_edge_rst_ns": 24.0,
-    "start_low_1690": 1, "tap16_low_1690": 0,
+    "signal_stop": 0, "d_rst": 75, "stop_edge_rst_ns": 40.0,
+    "start_low_1674": 1, "tap16_low_1674": 0,
 }
 
 
@@ -217,7 +218,7 @@ def test_column_flip_without_a_stop_keeps_the_flip_figures(tmp_path):
     found = figures(measure.column_run(folder))
     assert found["signal_flip"] == [1] and found["signal_stop"] == [0]
     assert found["trip_delay_sig_ns"] == [pytest.approx(0.45)]
-    assert found["d_rst"] == [pytest.approx(43)]
+    assert found["d_rst"] == [pytest.approx(75)]
     assert "d_sig" not in found and "stop_edge_sig_ns" not in found
 
 
@@ -225,7 +226,7 @@ def test_column_flip_and_stop_after_the_read_edge_are_not_taken(tmp_path):
     folder = case(tmp_path, "column_over_range")
     path = folder / "column_row.txt"
     time = column_of(path, "time")
-    late = [0, 160e-9 + 2738e-9, 160e-9 + 2742e-9]
+    late = [0, 160e-9 + 2722e-9, 160e-9 + 2726e-9]
     replace_column(path, "v(out)", np.maximum(column_of(path, "v(out)"), np.interp(time, late, [0, 0, 3.3])))
     replace_column(path, "v(qb)", np.interp(time, late, [0, 0, 1.2]))
     found = figures(measure.column_run(folder))
@@ -240,7 +241,7 @@ def test_column_reset_flip_after_its_read_fails(tmp_path, folder_name):
     time = column_of(path, "time")
     out = column_of(path, "v(out)")
     # out held low from the reset conversion's start, so its first rise comes after the reset read
-    replace_column(path, "v(out)", np.where((time > 160e-9 + 630e-9) & (time < 160e-9 + 1690e-9), 0.0, out))
+    replace_column(path, "v(out)", np.where((time > 160e-9 + 630e-9) & (time < 160e-9 + 1674e-9), 0.0, out))
     with pytest.raises(measure.MeasurementError):
         measure.column_run(folder)
 

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 
-CONVERSIONS = (("rst", 624e-9, 640e-9), ("sig", 1680e-9, 1696e-9))  # after t0: dip end, ramp start
+CONVERSIONS = (("rst", "tcross_rst", measure.RESET_START), ("sig", "tcross_sig", measure.SIGNAL_START))
 POINTS = re.compile(r"^Transient timepoints\s*=\s*(\d+)", re.MULTILINE)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.]+)", re.MULTILINE)
 
@@ -18,13 +18,13 @@ def row_events(row, settings):
     half_logic, half_analog = settings["vddl"] / 2, settings["vdd"] / 2
     stops = row["v(qa)"] + row["v(qb)"]
     events = {}
-    for name, dip_end, ramp_start in CONVERSIONS:
-        after = t0 + dip_end
+    for name, crossing, count_start in CONVERSIONS:
+        after = t0 + settings[crossing] - 24e-9  # the ramp's start after its dip
         events[f"flip_{name}"] = measure.need_crossing(time, row["v(out)"], half_analog, after, "rise", f"out ({name})")
         events[f"start_{name}"] = measure.need_crossing(time, row["v(start)"], half_logic, after, "rise", f"start ({name})")
         events[f"tap16_{name}"] = measure.need_crossing(time, row["v(xcol.tap16)"], half_logic, after, "rise", f"tap 16 ({name})")
-        events[f"stop_{name}"] = measure.need_crossing(time, stops, half_logic, t0 + ramp_start, "rise", f"qa + qb ({name})")
-    read = t0 + 2744e-9
+        events[f"stop_{name}"] = measure.need_crossing(time, stops, half_logic, t0 + count_start, "rise", f"qa + qb ({name})")
+    read = t0 + measure.OUTPUT_READ
     code = sum(int(measure.value_at(time, row[f"v(d{bit})"], read) > half_logic) << bit for bit in range(measure.BITS))
     return events, code
 
@@ -33,7 +33,7 @@ def run_events(folder):
     folder = pathlib.Path(folder)
     path = folder / "column_settings.txt"
     values = measure.read_values(path)
-    settings = {name: measure.need(values, name, path) for name in ("t0", "vdd", "vddl")}
+    settings = {name: measure.need(values, name, path) for name in ("t0", "vdd", "vddl", "tcross_rst", "tcross_sig")}
     return row_events(measure.read_table(folder / "column_row.txt"), settings)
 
 

@@ -85,9 +85,9 @@ module column_logic_reset_tb;
       q = '0;
     end
     for (int row = 0; row < ROWS; row++) begin
-      #(phase_time(row, 40) + 8 * HALF - 250 - $time) q = 16'h007f;
+      #(phase_time(row, 39) + 8 * HALF - 250 - $time) q = 16'h007f;
       #(250 + 300) qa = 1'b1;
-      #(phase_time(row, 106) + 51 * HALF - 200 - $time) q = 16'h01ff;
+      #(phase_time(row, 105) + 51 * HALF - 200 - $time) q = 16'h01ff;
       #(200 + 300) qb = 1'b1;
     end
   end

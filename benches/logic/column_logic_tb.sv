@@ -8,10 +8,10 @@ module column_logic_tb;
   localparam longint PERIOD = 16000;  // CNT_CLK, ps
   localparam longint HALF = 8000;
   localparam int FIRST_EDGE = 2;  // phase 1 of the first row
-  localparam int RESET_START = 40;
-  localparam int RESET_READ = 105;
-  localparam int SIGNAL_START = 106;
-  localparam int SIGNAL_READ = 171;
+  localparam int RESET_START = 39;
+  localparam int RESET_READ = 104;
+  localparam int SIGNAL_START = 105;
+  localparam int SIGNAL_READ = 170;
   localparam int LAST_EDGE = 129;
   localparam longint POWER_UP_RESET = 5000;
   localparam longint SYNC_LEAD = 14000;  // row_sync around phase 1, as the row testbenches drive it

@@ -51,22 +51,25 @@ def steps(initial, changes, width=0.02e-9):
 
 # COLUMN ROW
 # level 1024 read as code 1021; reset flip 0.3 ns and signal flip 0.45 ns after their trip points;
-# reset stop 24.3 ns after its conversion start with 5 taps set, signal stop 544.04 ns after with 9 set.
-# Over the range, level 2000 has no signal flip and no signal stop, and the logic reads 2047 - 43 = 2004
+# reset stop 40.3 ns after its conversion start with 5 taps set, signal stop 544.04 ns after with 9 set.
+# At the top of the range, level 2046 has no signal flip and no signal stop, and the logic reads 2047
 # with over_range set.
+CROSS_RST, CROSS_SIG = 648e-9, 1637.5e-9  # ramp crossings of the auto-zero level after the row start
+
 
 def column(folder="column", level=1024, code=1021, over_range=False):
-    start_rst, start_sig, end = T0 + 640e-9, T0 + 1696e-9, T0 + 2736e-9
-    flip_rst = start_rst + 8e-9 + 0.3e-9
-    flip_sig = start_sig + 8e-9 + level * 0.5e-9 + 0.45e-9
-    stop_rst, stop_sig = start_rst + 24.3e-9, start_sig + 544.04e-9
-    latch_reset = T0 + 1685e-9
+    start_rst, start_sig, end = T0 + 624e-9, T0 + 1680e-9, T0 + 2720e-9
+    flip_rst = T0 + CROSS_RST + 0.3e-9
+    flip_sig = T0 + CROSS_SIG + level * 0.5e-9 + 0.45e-9
+    stop_rst, stop_sig = start_rst + 40.3e-9, start_sig + 544.04e-9
+    latch_reset = T0 + 1669e-9
+    read = T0 + 2724e-9
     waves = {}
     for bit in range(11):
-        waves[f"v(d{bit})"] = steps(0.0, [(T0 + 2740e-9, VDDL if code >> bit & 1 else 0.0)])
-    waves["v(valid)"] = steps(0.0, [(T0 + 2740e-9, VDDL)])
-    waves["v(flag)"] = steps(VDDL, [(T0 + 2740e-9, 0.0)])
-    waves["v(over_range)"] = steps(0.0, [(T0 + 2740e-9, VDDL)] if over_range else [])
+        waves[f"v(d{bit})"] = steps(0.0, [(read, VDDL if code >> bit & 1 else 0.0)])
+    waves["v(valid)"] = steps(0.0, [(read, VDDL)])
+    waves["v(flag)"] = steps(VDDL, [(read, 0.0)])
+    waves["v(over_range)"] = steps(0.0, [(read, VDDL)] if over_range else [])
     # 15 uA from vdda and 5 uA from vddl over the row, 1 mA from each before it
     waves["i(vdda)"] = steps(-1e-3, [(T0 - 0.02e-9, -15e-6)])
     waves["i(vddl)"] = steps(-1e-3, [(T0 - 0.02e-9, -5e-6)])
@@ -79,7 +82,7 @@ def column(folder="column", level=1024, code=1021, over_range=False):
     waves[stage.format("xinv2_p")] = steps(-0.1e-6, [])
     # out rises in the previous row, falls in auto-zero, and rises once in each conversion
     waves["v(out)"] = ([(0.0, 0.0)] + edge(60e-9, 0, VDD, True) + edge(T0 + 604e-9, 0, VDD, False)
-                       + edge(flip_rst, 0, VDD, True) + edge(T0 + 1670e-9, 0, VDD, False))
+                       + edge(flip_rst, 0, VDD, True) + edge(T0 + 1600e-9, 0, VDD, False))
     waves["v(qa)"] = [(0.0, 0.0)] + edge(stop_rst, 0, VDDL, True) + edge(latch_reset, 0, VDDL, False)
     waves["v(qb)"] = [(0.0, 0.0)]
     for tap in range(1, 17):
@@ -90,7 +93,7 @@ def column(folder="column", level=1024, code=1021, over_range=False):
     if not over_range:
         waves["v(out)"] += edge(flip_sig, 0, VDD, True)
         waves["v(qb)"] += edge(stop_sig, 0, VDDL, True)
-    waves["v(start)"] = steps(0.0, [(start_rst, VDDL), (T0 + 1660e-9, 0.0), (start_sig, VDDL)])
+    waves["v(start)"] = steps(0.0, [(start_rst, VDDL), (T0 + 1602e-9, 0.0), (start_sig, VDDL)])
     waves["v(xcol.tap16)"] = steps(0.0, [(T0 + 1600e-9, VDDL)])
 
     corners = {0.0, T0, end, end + 40e-9, *np.arange(0.0, end + 40e-9, 100e-9)}
@@ -99,7 +102,8 @@ def column(folder="column", level=1024, code=1021, over_range=False):
     grid = np.array(sorted({round(time, 15) for time in corners}))
     columns = [(name, piecewise(points)[1](grid)) for name, points in waves.items()]
     write_table(HERE / folder / "column_row.txt", "time", grid, columns)
-    write_values(HERE / folder / "column_settings.txt", {"t0": T0, "level": level, "vdd": VDD, "vddl": VDDL})
+    write_values(HERE / folder / "column_settings.txt", {"t0": T0, "level": level, "vdd": VDD, "vddl": VDDL,
+                                                         "tcross_rst": CROSS_RST, "tcross_sig": CROSS_SIG})
 
 
 # AUTO-ZERO
@@ -178,7 +182,7 @@ def noise():
 
 if __name__ == "__main__":
     column()
-    column("column_over_range", level=2000, code=2004, over_range=True)
+    column("column_over_range", level=2046, code=2047, over_range=True)
     autozero()
     stability()
     noise()

@@ -32,10 +32,8 @@ missed budgets, the sign-off's time and the SNDR stretch goal. The delay chain i
 layout (capacitance only), and every other block is a schematic with junction areas and estimated
 wire loads. SNDR, ENOB, SFDR, INL and DNL are the error model's, fed by block runs at each corner.
 
-That CI held the tone from 48 to 1840 LSB, which is not full scale. A full-scale tone (0 to 2047 LSB)
-fails the SNDR row: the model testbench reads 29.5 dB at tt, because every level above 2064 - D_rst
-reads over-range. The column testbench reads levels 2000 and 2047 as 1941 at tt with over_range set.
-Both are listed in `signoff/pending` with the project's rows function_top and sndr_full_scale.
+That CI ran before the input range was repaired, with the model's tone from 48 to 1840 LSB. The
+rows at levels 2000 and 2047 and the full-scale tone came after it (Input range).
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
@@ -71,19 +69,19 @@ and 80 to 87 ps.
 
 ### Input range
 
-Both conversions of a row share one window, and the signal conversion's code is the level plus the
-reset conversion's own code D_rst. The window's last count edge is the 64th, and the logic still
-takes a stop on the half period after it (the CNT_CLKb edge before its read edge), so the largest
-signal code that the logic reads is 2064 and the input range is 0 to 2064 - D_rst. The column
-testbench's D_rst in the CI on revision 57c2aed reads 105 to 106 LSB at tt, 119 to 120 at ss_cold
-and 100 to 101 at ff_hot (schematic with the extracted chain), so the range ends at 1958, 1944 and
-1963 LSB. Between 2048 - D_rst and the end of the range dout still reads the level, since
-dout = D_sig - D_rst stays under 2047.
+Each conversion counts in a window of 64 CNT_CLK periods, and the logic still takes a stop on the
+CNT_CLKb edge after the last count edge, so a window reads codes 0 to 2064. The signal ramp crosses
+its auto-zero level 42.5 ns before the signal count starts, against 24 ns after the start for the
+reset ramp, and the logic adds that difference (133 LSB) to D_sig - D_rst. The signal code of a level
+is the level plus D_0 = D_rst - 133, so every level from 0 to 2047 reads in the window while D_0 lies
+between 0 and 17 LSB, and a conversion with no stop reads 2047 with over_range set.
 
-A pixel beyond the range has no stop in its signal conversion. The logic then takes 2047 as the
-signal code and sets over_range, so a saturated pixel reads 2047 - D_rst (1941 to 1942 at tt, 1927
-to 1928 at ss_cold) with over_range 1, darker than a pixel just inside the range. The project row
-row function_top runs the column testbench at levels 2000 and 2047 and fails.
+The comparator delay spreads over 19 to 20 LSB across the corners, a little more than the window
+leaves. At ff_hot D_0 is -1 LSB and dark levels read 1 (flag set), and at ss_cold D_0 is 18 LSB and
+the top two levels read 2047 with over_range set, both inside the function rows' 2 LSB. The delay
+also differs from column to column under mismatch, by 2.9 to 7.7 ns sigma in a front-end deck, so a
+column can lose codes at either end. Both are listed in `signoff/pending` (range_margin,
+range_mismatch).
 
 Outside CI, each on the revision its record names:
 
@@ -212,14 +210,18 @@ first two where they lie 4 mV apart or more. A last span more than 20 ps from 8 
 testbench. Each run is the chain testbench itself on the nominal devices, halted once tap 16 has
 risen, so the search and the chain testbench read the span from the same simulation. A mismatch
 sample keeps the nominal chain's vctrl, as the shared DLL will. The column testbench drives the ramp
-and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges. The
-ramp and pixel driver impedances must match, as the design notes explain under Comparator.
+and the pixel through 1 kOhm each, and the auto-zero controls through 1 kOhm with 2 ns edges, with
+the timing of the datasheet's row table. Before each conversion the ramp falls to 400 mV below its
+auto-zero level in 2 ns and is held there for 12 ns (until 622 ns, and from 1599.5 to 1611.5 ns),
+because OPA1 needs the hold to reach its low clip. The row ends with the next row's auto-zero at
+2720 ns. The ramp and pixel driver impedances must match, as the design notes explain under
+Comparator.
 
 ## Testbenches
 
 | Testbench | File | What it holds | Main figures |
 |---|---|---|---|
-| column, spread | benches/column.sp through benches/trim.py | the whole column and the logic in d_cosim, one CDS row | code_error_lsb, analog_power_uw, code_lsb and flip_ps |
+| column, spread | benches/column.sp through benches/trim.py | the whole column and the logic in d_cosim, one CDS row up to the next row's auto-zero | code_error_lsb, analog_power_uw, code_lsb and flip_ps |
 | autozero | benches/autozero.sp through benches/simulation.py | sampler and comparator from the previous row's flipped state | settle_error_uv, hysteresis_uv |
 | stability | benches/stability.sp through benches/simulation.py | each auto-zero loop opened at its switch, Middlebrook injections | phase_margin_deg |
 | noise | benches/noise.sp through benches/simulation.py | sampler and comparator at the trip point, .noise | input_noise_uv |

@@ -47,7 +47,7 @@ The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 | vctrl | in | 1.2 V | chain control from the DLL, through its output filter |
 | cnt_clk, cnt_clkb | in | 1.2 V | 62.5 MHz counter clock and its complement |
 | row_sync, rst_n | in | 1.2 V | row start and active-low reset of the logic |
-| dout<10:0>, valid, flag, over_range | out | 1.2 V | row result, read on the edge after phase 170 |
+| dout<10:0>, valid, flag, over_range | out | 1.2 V | row result, read on the row's last edge (phase 170) |
 | vdda, vddl, vssa | supply | | 3.3 V analog, 1.2 V time digitizer, ground |
 
 Inside the column, arm and tdc_rst run from the logic to the latches, and qa, qb and q<16:1> from
@@ -57,38 +57,48 @@ the latches to the logic, each through a kit buffer.
 
 | Time after row start (ns) | Event |
 |---|---|
-| 0 | az1 and az2 close, the pixel is at its reset level |
+| 0 | az1 and az2 close, the pixel is at its reset level and the ramp at its auto-zero level |
 | 600, 608 | az1 opens, then az2 |
-| 610 to 622 | the ramp dips 400 mV |
-| 624 | the ramp starts 48 LSB below its auto-zero level |
-| 640 | reset conversion counts from the edge of phase 40, the stop generator is armed |
-| 1664 to 1678 | the pixel steps to its signal level and the ramp dips again |
-| 1680 | the logic reads the reset conversion (phase 105) and clears the latches |
-| 1696 | signal conversion counts from the edge of phase 106 |
-| 2720 | the next row starts, and its first edge reads the signal conversion |
+| 608 to 622 | the ramp falls to 400 mV below its auto-zero level in 2 ns and is held there until 622 ns |
+| 624 | the ramp is back at 48 LSB below its auto-zero level and rises at 488 uV per 500 ps; the reset conversion counts from the edge of phase 39 and the stop generator is armed |
+| 648 | the ramp crosses its auto-zero level |
+| 1597.5 to 1611.5 | the pixel steps to its signal level, and the ramp falls to 400 mV below its auto-zero level in 2 ns and is held there until 1611.5 ns |
+| 1613.5 | the ramp is back at 48 LSB below its auto-zero level and rises at the same slope |
+| 1637.5 | the ramp crosses its auto-zero level |
+| 1664 | the logic reads the reset conversion (phase 104) and clears the latches |
+| 1680 | signal conversion counts from the edge of phase 105 |
+| 2712 | last CNT_CLKb edge that stops the signal conversion |
+| 2720 | the logic reads the signal conversion on the row's last edge (phase 170), and the next row starts: the ramp returns to its auto-zero level from 2165 LSB above it |
 
-A row is 170 CNT_CLK periods. The first row after reset is not valid.
+A row is 170 CNT_CLK periods. OPA1 needs each dip held for its 12 ns to reach its low clip, so that
+both conversions start alike. The ramp must keep rising until 2720 ns. The first row after reset is
+not valid.
 
 ## Input range
 
-Both conversions of a row share one window of 64 CNT_CLK periods, and the signal conversion's code
-is the level plus the reset conversion's own code D_rst. D_rst is the 16 LSB of ramp before its
-auto-zero level plus the comparator delay. The logic takes a stop up to the half period after the
-window's last count edge, so the largest signal code that it reads is 2064, the input range is 0 to
-2064 - D_rst, and it narrows at the slow corner. The figures below are the column testbench's D_rst
-at levels 0 to 1840 in the CI on revision 57c2aed (schematic with the extracted chain).
+Each conversion counts in a window of 64 CNT_CLK periods, and the logic still takes a stop on the
+CNT_CLKb edge after the last count edge, so a window reads codes 0 to 2064. The reset ramp crosses
+its auto-zero level 24 ns after its count start and the signal ramp 42.5 ns before its own, and the
+logic adds the difference, 133 LSB, to D_sig - D_rst. The signal code of a level is then the level
+plus D_0 = D_rst - 133, where D_rst holds the comparator delay, and every level from 0 to 2047 reads
+within the window as long as D_0 lies between 0 and 17 LSB. A level whose signal conversion has no
+stop reads 2047 with over_range set.
 
-| Corner | D_rst (LSB) | Input range (LSB) | Saturated pixel reads (LSB) |
-|---|---|---|---|
-| tt | 105 to 106 | 0 to 1958 | 1941 to 1942 |
-| ss_cold | 119 to 120 | 0 to 1944 | 1927 to 1928 |
-| ff_hot | 100 to 101 | 0 to 1963 | 1946 to 1947 |
+The comparator delay spreads by about 9 ns over the corners, slightly more than the window leaves.
+The figures below are the column testbench's at levels 0 and 2047 (schematic with the extracted
+chain, hand runs before the CI below).
 
-Beyond the range the ramp returns before the comparator flips, and the signal conversion has no
-stop. The logic then takes 2047 as the signal code and sets over_range, so dout reads 2047 - D_rst,
-darker than a pixel just inside the range. The column testbench reads levels 2000 and 2047 as 1941
-at tt with over_range 1, so the function row at the top of the range fails (project row
-function_top).
+| Corner | D_rst (LSB) | D_0 (LSB) | Level 0 reads | Level 2047 reads |
+|---|---|---|---|---|
+| tt | 137 to 138 | 4 | 0 | 2047 |
+| ss_cold | 151 to 152 | 18 | 0 | 2047, over_range set |
+| ff_hot | 132 to 133 | -1 | 1, flag set | 2047 |
+
+At ff_hot the signal conversion of a dark pixel flips just before its window opens, so the chain
+reads full on the first CNT_CLKb edge (D_sig = 0, flag set) and dark levels read 1. At ss_cold the
+top two levels reach past the window and read 2047 with over_range set. Both stay within the
+function rows' 2 LSB, with no margin left, and the delay also differs from column to column under
+mismatch (signoff/pending, range_margin and range_mismatch).
 
 ## Results
 

@@ -275,6 +275,59 @@ chain, with every other block a schematic, at the corner named.
   1 LSB at random (0.93 LSB at tt). At 4.25 ns it sits mid-code and the edge rows read 0.40 to
   0.64 LSB.
 
+## Input range
+
+Figures in this section come from hand runs of the column and model testbenches (`signoff sim`,
+schematic blocks with the extracted chain) and of a front-end deck of the sampler, comparator and
+down-shifter alone (schematic), at the corner named. The five conditions are tt, ss_cold, ff_hot, ss
+models at 85 C and ff models at -40 C, each at its corner's supplies.
+
+- **The column converted only up to 2064 - D_rst.** Both conversions counted in windows of 64
+  CNT_CLK periods that began 8 ns before their ramps crossed the auto-zero level, so the signal code
+  was the level plus the reset code D_rst (100 to 120 LSB over the corners), and the window's last
+  stop (2064 LSB) left the range at 1944 to 1963 LSB. At tt levels 2000 and 2047 read 1941 with
+  over_range set, and the model read 29.5 dB for the tone from 0 to 2047 LSB. The function rows
+  stopped at 1840 LSB and the model's tone at 48 to 1840 LSB, so no row saw it until the project
+  rows function_top and sndr_full_scale were added.
+- **The window's length, not its place, sets the range.** A window of 64 periods reads flips over
+  1032 ns, and 2048 levels take 1023.5 ns of ramp, so whatever the alignment, the trip delay may
+  spread by at most 8.5 ns (17 LSB) over the corners for every level to read exactly. The front-end
+  deck puts the comparator's delay from the ramp crossing to out at 44.4, 51.1, 42.1, 45.5 and 48.2 ns
+  at the five conditions, a spread of 9.1 ns. The signal ramp now leads its window instead of the
+  reset code filling it: it crosses its auto-zero level 42.5 ns before the signal count starts,
+  against 24 ns after the start for the reset ramp, and the logic adds the 133 LSB difference back in
+  its CDS. Both windows start one clock earlier (phases 39 and 105), so the last stop comes at
+  2712 ns and the row is read on its own last edge at 2720 ns, where the next row's auto-zero starts.
+  A conversion with no stop now reads 2047 with over_range, so a saturated pixel is never darker
+  than one inside the range. The column testbench reads levels 0 and 2047 within 1 LSB at all three
+  corners and at tt, ss and ff models at -40 and 85 C, with the signal code of level 0 from -1 LSB
+  (ff_hot, where dark levels read 1) to 18 LSB (ss_cold, where the top two levels read 2047 with
+  over_range set).
+- **A hold below the trip cut the spread for the reset conversion alone.** With the ramp held 8 LSB
+  below its auto-zero level for 200 ns after each dip, OPA1 settled into its linear range and the
+  front-end deck's delay spread fell to 3.6 ns (39.7 to 43.3 ns). A signal conversion at a high level
+  still approaches the trip from OPA1's clip, though, so its delay would differ from the reset
+  conversion's and CDS would no longer cancel it. Not kept.
+- **A clip set by matched devices broke the delay match.** Most of the spread follows OPA1's clip
+  level, which follows the sg13_lv_pmos clamp's threshold (0.31 V at ff_hot to 0.53 V at ss_cold, about
+  47 ns of delay per volt). A clamp whose gate sat one matched diode drop below the other output,
+  biased at about 16 nA and held to that output by 150 fF, cut the front-end deck's spread to 2.6 ns
+  (38.7 to 41.2 ns) with noise, auto-zero and phase margins within their limits. In the whole row,
+  though, the two conversions' delays differed by +93 ps at level 0 and -150 to -290 ps at level 2047,
+  against -5 to -27 ps with the diode clamp, and level 2047 read 2046 at tt. The clamp's gate nodes
+  settle over a few hundred nanoseconds, so they remember how long OPA1 sat clipped before each
+  conversion, which the front-end deck, with both conversions a short cut apart, did not show. The
+  diode clamp stays, and the remaining margin is listed in signoff/pending.
+- **The trip delay differs from column to column.** Over 20 mismatch samples of the front-end deck
+  at each of the five conditions the delay's standard deviation is 2.9 to 7.7 ns with the diode
+  clamp, almost all of it between OPA2's zero crossing and out. The output stage lies outside both
+  auto-zero loops, its small mirrors set its trip point, and OPA2's output moves slowly through that
+  point. CDS cancels it within a column, but a column whose delay lies a sigma from the nominal loses
+  about 6 to 15 codes at one end of the range. It is listed in signoff/pending.
+- **The testbench row now ends at the next row's auto-zero.** The column testbench closed no switch
+  after the signal conversion, so a flip up to 8 ns after the row's end still counted. It now closes
+  az1 and az2, returns the ramp to its auto-zero level and the pixel to its reset level at 2720 ns.
+
 ## Sign-off cost
 
 Figures in this section come from hand runs of the column testbench's deck at level 1024 on one
