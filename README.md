@@ -25,20 +25,19 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 ## Results
 
 The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
-`signoff/delay_chain.toml` that the clean-clone CI ran on revision 57c2aed, with an empty HOME and a
+`signoff/delay_chain.toml` that the clean-clone CI ran on revision f12c143, with an empty HOME and a
 copy of shared/ beside the clone. Both configurations end in SIGNOFF PASS, every planted fault is
-caught (auto-zero, model, logic and layout), and the items left in `signoff/pending` are the plan's
-missed budgets, the sign-off's time and the SNDR stretch goal. The delay chain is its extracted
-layout (capacitance only), and every other block is a schematic with junction areas and estimated
-wire loads. SNDR, ENOB, SFDR, INL and DNL are the error model's, fed by block runs at each corner.
-
-That CI ran before the input range was repaired, with the model's tone from 48 to 1840 LSB. The
-rows at levels 2000 and 2047 and the full-scale tone came after it (Input range).
+caught (auto-zero, model, logic and layout), and the items left in `signoff/pending` are the input
+range's margins, the plan's missed budgets, the sign-off's time and the SNDR stretch goal at ss_cold
+and ff_hot. The delay chain is its extracted layout (capacitance only), and every other block is a
+schematic with junction areas and estimated wire loads. SNDR, ENOB, SFDR, INL and DNL are the error
+model's, fed by block runs at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Testbench |
 |---|---|---|---|---|---|
-| Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 | column |
-| Analog power of the column, averaged over a row | at most 80 uW | 59.3 to 60.4 | (44.1 to 45.9) | (74.4 to 75.0) | column |
+| Whole column, code error at levels 0, 16, 48, 1024, 1840 | at most 2 LSB | 0 | 0 | 0 to 1 | column |
+| Whole column, code error at levels 2000 and 2047 (project row) | at most 2 LSB | 0 | 0 | 0 | column |
+| Analog power of the column, averaged over a row | at most 80 uW | 58.9 to 60.4 | (43.7 to 45.9) | (73.8 to 75.0) | column |
 | Auto-zero residue after 600 ns, ADC-input referred | at most 122 uV | 66.8 | 52.6 | 50.7 | autozero |
 | Code error, flip 50 ps before a clock edge, extracted chain | at most 1 LSB | 0.60 | 0.60 | 0.40 | edge |
 | Chain integral error over 8 ns, extracted | at most 250 ps | 24.4 | 24.9 | 14.4 | chain |
@@ -46,25 +45,27 @@ rows at levels 2000 and 2047 and the full-scale tone came after it (Input range)
 | Comparator noise, ADC-input referred, .noise estimate | at most 150 uV | 93.4 | 81.5 | 114.2 | noise |
 | Phase margin, az1 / az2 loop | at least 60 deg | 94.3 / 102.5 | 93.8 / 103.9 | 94.6 / 101.8 | stability |
 | Model against transistors, 16-level staircase | at most 1 LSB | 1 | 1 | 1 | staircase |
-| SNDR, 2.064 kHz tone from 48 to 1840 LSB, 4096 rows (model) | | 62.5 | 62.2 | 61.1 | model |
-| SNDR at the worst of eight reset positions (model) | | 62.1 | 62.2 | 61.1 | model |
-| Logic testbench failures (59 cases) / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
-| Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 1.207 / 0.180 | | | flow |
+| SNDR, 2.064 kHz full-scale tone (0 to 2047 LSB), 4096 rows (model) | at least 60 dB | 64.0 | 62.8 | 62.4 | model |
+| SNDR at the worst of eight reset positions (model) | | 63.3 | 62.3 | 62.4 | model |
+| Logic testbench failures (60 cases) / unknown outputs after reset | 0 / 0 | 0 / 0 | | | logic |
+| Worst setup / hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.877 / 0.183 | | | flow |
 | Routing violations of the logic | 0 | 0 | | | flow |
 
 The specification states the power at tt alone, and the other corners are given in parentheses. The
-crossings that once stopped a row or missed it are kept as rows at one corner each: the column at ss
-models with 2.97 and 1.08 V and 85 C (0 and 1 LSB), the column at ff models with 3.63 and 1.32 V and
--40 C (0 LSB), and the edge testbench at the slow-hot crossing (0.40 LSB). The drawn chain's
-configuration passes DRC and LVS, and its layout fault is caught by LVS. The model reads ENOB 10.09,
-10.03 and 9.86 and SFDR 80.0, 76.2 and 80.7 dB, and the SNDR stretch goal of 63 dB is missed. The
-staircase reads its 16 levels once per corner, and two of them differ by one LSB from the model at
-each corner (120 and 1200 at tt, 120 and 1320 at ss_cold, 240 and 360 at ff_hot).
+one LSB at ff_hot is level 0, which reads 1 there (Input range). The crossings that once stopped a
+row or missed it are kept as rows at one corner each: the column at ss models with 2.97 and 1.08 V
+and 85 C (0 LSB), the column at ff models with 3.63 and 1.32 V and -40 C (0 LSB), and the edge
+testbench at the slow-hot crossing (0.40 LSB). The drawn chain's configuration passes DRC and LVS,
+and its layout fault is caught by LVS. The model reads ENOB 10.34, 10.14 and 10.08 and SFDR 82.9,
+78.2 and 80.7 dB, and INL and DNL from a noiseless slow ramp of 0.61 and 0.91, 0.90 and 0.55, and
+0.70 and 0.73 LSB. The SNDR stretch goal of 63 dB is met at tt and missed at ss_cold and ff_hot. The
+staircase reads its 16 levels once per corner, and two to four of them differ by one LSB from the
+model (240 and 360 at tt, 1200 and 1320 at ss_cold, 240, 360, 480 and 1080 at ff_hot).
 
-Every row that holds the chain runs at the vctrl that the trim search finds at its corner, about
-0.625 V at tt, 0.709 V at ss_cold and 0.588 V at ff_hot, where the chain testbench reads spans of
-7.988, 8.003 and 8.002 ns, the same as the search. The model testbench reads the arm window as 207
-to 210 ps at tt, 316 ps at ss_cold and 148 to 151 ps at ff_hot, and delta as 111 to 118, 153 to 165
+Every row that holds the chain runs at the vctrl that the trim search finds at its corner, 0.625 V
+at tt, 0.709 V at ss_cold and 0.588 V at ff_hot, where the chain testbench reads spans of 7.988,
+8.003 and 8.002 ns, the same as the search. The model testbench reads the arm window as 207 to
+210 ps at tt, 316 ps at ss_cold and 148 to 151 ps at ff_hot, and delta as 111 to 118, 153 to 165
 and 80 to 87 ps.
 
 ### Input range
@@ -79,9 +80,10 @@ between 0 and 17 LSB, and a conversion with no stop reads 2047 with over_range s
 The comparator delay spreads over 19 to 20 LSB across the corners, a little more than the window
 leaves. At ff_hot D_0 is -1 LSB and dark levels read 1 (flag set), and at ss_cold D_0 is 18 LSB and
 the top two levels read 2047 with over_range set, both inside the function rows' 2 LSB. The delay
-also differs from column to column under mismatch, by 2.9 to 7.7 ns sigma in a front-end deck, so a
-column can lose codes at either end. Both are listed in `signoff/pending` (range_margin,
-range_mismatch).
+also differs from column to column under mismatch: the spread testbench's 24 samples at tt read
+D_rst from 131 to 146 LSB (sigma 4.4 LSB, CI on f12c143), and a front-end deck of the comparator
+gives 2.9 to 7.7 ns sigma over the corners, so a column can lose codes at either end. Both are
+listed in `signoff/pending` (range_margin, range_mismatch).
 
 Outside CI, each on the revision its record names:
 
@@ -95,50 +97,40 @@ Outside CI, each on the revision its record names:
 
 ### Sign-off cost
 
-The clean-clone CI on revision 57c2aed took 6,774 s (113 minutes) on the 8 cores of the development
-machine: 5,573 s for the rows of `signoff/column_adc.toml`, 1,116 s for its faults, which signoff
-runs after the rows, and the rest for `signoff/delay_chain.toml`. This machine is about 2.3 times
-slower than the one whose CI took 87 minutes before this change (the column row at tt and level
-1024 with the buffered logic inputs took 389 s of CPU here beside one other run, against 167 s
-there). `make test` prints the CPU of every bench run (`tools/ci_cpu.py`) from the bench_cpu_s
-that each command prints from getrusage of itself and its simulations, with the model's block runs
-apart. The figures below are that CI's, with every core loaded.
+The clean-clone CI on revision f12c143 took 3,767 s (63 minutes) on the 8 cores of the development
+machine: 3,358 s for the rows of `signoff/column_adc.toml`, 344 s for its faults, which signoff runs
+after the rows, and the rest for `signoff/delay_chain.toml` and the pytest cases. A study of the
+comparator ran beside it on up to five more cores for most of that time, so the wall time is longer
+than the CI alone would take. `make test` prints the CPU of every bench run (`tools/ci_cpu.py`)
+from the bench_cpu_s that each command prints from getrusage of itself and its simulations, with
+the model's block runs apart.
 
 | Configuration | Part | Testbench | Runs | CPU a run (s) | Lowest to highest (s) | CPU (s) | Model block runs (s) |
 |---|---|---|---|---|---|---|---|
-| column_adc | rows | staircase | 3 | 6,250 | 5,784 to 6,809 | 18,750 | 1,742 |
-| column_adc | rows | spread | 24 | 358 | 329 to 395 | 8,602 | |
-| column_adc | rows | column | 21 | 398 | 296 to 460 | 8,362 | |
-| column_adc | rows | edge | 4 | 566 | 507 to 640 | 2,263 | |
-| column_adc | rows | model | 3 | 586 | 564 to 602 | 1,758 | 1,606 |
-| column_adc | fault opa1_pair_tenth | model | 3 | 555 | 521 to 590 | 1,664 | 1,505 |
-| column_adc | rows | flow | 1 | 1,006 | | 1,006 | |
-| column_adc | rows | chain | 3 | 83 | 73 to 96 | 248 | |
-| delay_chain | rows | chain | 3 | 61 | 57 to 68 | 184 | |
-| column_adc | rows and faults | autozero, stability, noise, logic | 17 | | 0.5 to 37.5 | 217 | |
+| column_adc | rows | staircase | 3 | 3,070 | 2,718 to 3,515 | 9,210 | 846 |
+| column_adc | rows | column | 26 | 194 | 165 to 230 | 5,051 | |
+| column_adc | rows | spread | 24 | 197 | 158 to 242 | 4,729 | |
+| column_adc | rows | model | 3 | 382 | 352 to 407 | 1,146 | 1,073 |
+| column_adc | rows | edge | 4 | 277 | 252 to 313 | 1,107 | |
+| column_adc | fault opa1_pair_tenth | model | 3 | 299 | 265 to 329 | 898 | 828 |
+| column_adc | rows | flow | 1 | 685 | | 685 | |
+| column_adc | rows | chain | 3 | 44 | 39 to 49 | 133 | |
+| delay_chain | rows | chain | 3 | 45 | 40 to 54 | 135 | |
+| column_adc | rows and faults | autozero, stability, noise, logic | 14 | | 0.2 to 15.9 | 91 | |
 
-The bench runs sum to 43,053 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
-14 s. The review's CI before this change summed 35,548 s on its machine, about 82,700 s at this
-machine's speed, so the sign-off now takes about 52 % of its CPU. The staircase's three runs take
-44 % of the sum: each trims once (48 to 58 s), builds its model from the model testbench's block
-runs (551 to 597 s) and converts 16 rows (5,177 to 6,157 s). A column row with its trim took 296 to
-460 s over the corners, 20,462 to 21,443 time points a row in the staircase.
+The bench runs sum to 23,185 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
+12 s. The CI before the input range repair (revision 57c2aed) summed 43,053 s, on a host of this
+machine kind about twice as slow: its column row at tt and level 1024 took 360 s inside that CI,
+against 169 s here. With the same benches, five more column rows (levels 2000 and 2047) and a row
+shorter by 16 ns, the work is about the same. The staircase's three runs take 40 % of the sum: each
+trims once (18 to 23 s), builds its model from the model testbench's block runs (271 to 289 s) and
+converts 16 rows (2,425 to 3,203 s).
 
-The two-core figure was taken the second way that the plan allows, since a whole CI under
-`taskset -c 0,1` would take over six hours here. Two column rows at tt and level 1024 ran side by side after
-that CI, each pinned by `taskset` to one of two cores, and took 314 and 310 s of CPU with their
-trims, against 360 s for the same row inside the CI. Scaled by that ratio (0.866), the CI's 43,053 s
-give 18,656 s (5.2 hours) on two cores of this machine (`tools/ci_cpu.py --scale 0.866`), about 2.3
-hours at the speed of the machine that measured 167 s for the row. Both are over the 120 minutes
-that CI allows, so `ci_time` stays in `signoff/pending`. The eight-core run is also over the hour
-that the plan aimed at. The same row with the buffered logic inputs and the five-step trim took
-496 s beside one other run on this machine, so a row now costs 37 % less.
-
-The CI's critical path is the ss_cold staircase run, which ended after 83 minutes with its rows two
-at a time, and the faults after the rows. After that CI the model testbench runs its front-end runs
-beside its arm window search, which halves its wall time and so the faults' (hand runs of the model
-testbench at tt and ff_hot read the CI's figures in 315 and 331 s of wall time for 543 and 590 s
-of CPU). That change has not been through a whole CI.
+The two-core figure was taken the second way that the plan allows. Two column rows at tt and level
+1024 ran side by side after that CI, each pinned by `taskset` to one of two cores, and took 155 and
+151 s of CPU with their trims, against 169 s for the same row inside the CI. Scaled by that ratio
+(0.906), the CI's 23,185 s give 10,514 s (2.9 hours) on two cores of this machine (`tools/ci_cpu.py
+--scale 0.906`), over the 120 minutes that CI allows, so `ci_time` stays in `signoff/pending`.
 
 ## Using it
 

@@ -300,9 +300,10 @@ models at 85 C and ff models at -40 C, each at its corner's supplies.
   2712 ns and the row is read on its own last edge at 2720 ns, where the next row's auto-zero starts.
   A conversion with no stop now reads 2047 with over_range, so a saturated pixel is never darker
   than one inside the range. The column testbench reads levels 0 and 2047 within 1 LSB at all three
-  corners and at tt, ss and ff models at -40 and 85 C, with the signal code of level 0 from -1 LSB
-  (ff_hot, where dark levels read 1) to 18 LSB (ss_cold, where the top two levels read 2047 with
-  over_range set).
+  corners and at tt, ss and ff models at -40 and 85 C (hand runs), with the signal code of level 0
+  from -1 LSB (ff_hot, where dark levels read 1) to 18 LSB (ss_cold, where the top two levels read
+  2047 with over_range set). The CI on f12c143 read every level of the function rows and levels 2000
+  and 2047 within 1 LSB, and the model 64.0, 62.8 and 62.4 dB for the full-scale tone.
 - **A hold below the trip cut the spread for the reset conversion alone.** With the ramp held 8 LSB
   below its auto-zero level for 200 ns after each dip, OPA1 settled into its linear range and the
   front-end deck's delay spread fell to 3.6 ns (39.7 to 43.3 ns). A signal conversion at a high level
@@ -322,8 +323,19 @@ models at 85 C and ff models at -40 C, each at its corner's supplies.
   at each of the five conditions the delay's standard deviation is 2.9 to 7.7 ns with the diode
   clamp, almost all of it between OPA2's zero crossing and out. The output stage lies outside both
   auto-zero loops, its small mirrors set its trip point, and OPA2's output moves slowly through that
-  point. CDS cancels it within a column, but a column whose delay lies a sigma from the nominal loses
-  about 6 to 15 codes at one end of the range. It is listed in signoff/pending.
+  point. In the whole column the spread testbench's 24 samples at tt read D_rst from 131 to 146 LSB
+  (sigma 4.4 LSB, CI on f12c143). CDS cancels it within a column, but columns away from the nominal
+  lose codes at one end of the range. It is listed in signoff/pending.
+- **Longer output-stage mirrors cut that spread in a study.** On the comparator with the
+  matched-device clip, the sink mirror went from 0.5/0.45 and 2/0.45 um to 1/2.5 um (one finger) and
+  1.5/2.5 um (three fingers, a ratio of 1.5 that puts the trip near OPA2's balance), the reference
+  copy of the o2n diode from 0.4/2 to 0.8/2 um, the bias reference to four stacked 2.16/2 um devices
+  of four fingers each, and OPA2's bleed length from 8 to 4 um. The front-end deck's sigma fell to
+  0.46 to 0.72 ns at the five conditions, with noise, auto-zero residue and phase margins inside
+  their limits and at most 0.95 uA more from vdda. At L = 0.45 um the mirror ran in weak inversion
+  with strong drain-induced barrier lowering, and its current error was 15 to 20 %. Longer than
+  2.5 um, x no longer fell within the dip in every sample. The change was not carried to the kept
+  comparator, whose diode clip shrinks when cold where the study's grew, and no whole row ran with it.
 - **The testbench row now ends at the next row's auto-zero.** The column testbench closed no switch
   after the signal conversion, so a flip up to 8 ns after the row's end still counted. It now closes
   az1 and az2, returns the ramp to its auto-zero level and the pixel to its reset level at 2720 ns.
