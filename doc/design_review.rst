@@ -281,6 +281,6 @@ tell them from the plan review's R1 to R3. D16 came with the full-scale rows.
        and a short run fail); make datasheet-plots on the CI's runs; make datasheet-plots on the runs of the CI on 57c2aed drew doc/staircase.png with 16 points a corner
    * - D16
      - Levels above 2064 - D_rst read over-range, and the full-scale tone read 29.5 dB.
-     - breaks function and SNDR at full scale
-     - The signal ramp leads its window, CDS adds the 133 LSB back, and no stop reads 2047.
-     - project rows function_top and sndr_full_scale
+     - breaks full-scale function and SNDR
+     - The signal ramp leads its window by 133 LSB, which CDS adds back. No stop reads 2047.
+     - rows function_top, sndr_full_scale
