@@ -148,8 +148,8 @@ def tone_cases(chain, rows=TONE_ROWS, seed=TONE_SEED):
 
 def edge_cases(chain):
     """Flips either side of the arm window of each clock, full chains, missing stops, both clamps,
-    the first and last edges, a signal flip before its start edge, a bubble, a late row_sync, a reset inside a row and rows of 170 clocks
-    after rows of 171."""
+    the first and last edges, a signal flip before its start edge, a bubble, a late row_sync, a reset
+    inside a row and rows of 170 clocks after rows of 171."""
     clk, clkb = chain.arm_ns
     half = model.HALF_NS
     mid = MID_RESET_NS
