@@ -25,7 +25,7 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 ## Results
 
 The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
-`signoff/delay_chain.toml` that the clean-clone CI ran on revision f12c143, with an empty HOME and a
+`signoff/delay_chain.toml` that the clean-clone CI ran on revision 3d5091f, with an empty HOME and a
 copy of shared/ beside the clone. Both configurations end in SIGNOFF PASS, every planted fault is
 caught (auto-zero, model, logic and layout), and the items left in `signoff/pending` are the input
 range's margins, the plan's missed budgets, the sign-off's time and the SNDR stretch goal at ss_cold
@@ -81,7 +81,7 @@ The comparator delay spreads over 19 to 20 LSB across the corners, a little more
 leaves. At ff_hot D_0 is -1 LSB and dark levels read 1 (flag set), and at ss_cold D_0 is 18 LSB and
 the top two levels read 2047 with over_range set, both inside the function rows' 2 LSB. The delay
 also differs from column to column under mismatch: the spread testbench's 24 samples at tt read
-D_rst from 131 to 146 LSB (sigma 4.4 LSB, CI on f12c143), and a front-end deck of the comparator
+D_rst from 131 to 146 LSB (sigma 4.4 LSB, CI on 3d5091f), and a front-end deck of the comparator
 gives 2.9 to 7.7 ns sigma over the corners, so a column can lose codes at either end. Both are
 listed in `signoff/pending` (range_margin, range_mismatch).
 
@@ -97,40 +97,42 @@ Outside CI, each on the revision its record names:
 
 ### Sign-off cost
 
-The clean-clone CI on revision f12c143 took 3,767 s (63 minutes) on the 8 cores of the development
-machine: 3,358 s for the rows of `signoff/column_adc.toml`, 344 s for its faults, which signoff runs
-after the rows, and the rest for `signoff/delay_chain.toml` and the pytest cases. A study of the
-comparator ran beside it on up to five more cores for most of that time, so the wall time is longer
-than the CI alone would take. `make test` prints the CPU of every bench run (`tools/ci_cpu.py`)
-from the bench_cpu_s that each command prints from getrusage of itself and its simulations, with
-the model's block runs apart.
+The clean-clone CI on revision 3d5091f took 4,113 s (69 minutes) on the 8 cores of the development
+machine: 3,650 s for the rows of `signoff/column_adc.toml`, 398 s for its faults, which signoff runs
+after the rows, and the rest for `signoff/delay_chain.toml` and the pytest cases. `make test` prints
+the CPU of every bench run (`tools/ci_cpu.py`) from the bench_cpu_s that each command prints from
+getrusage of itself and its simulations, with the model's block runs apart.
 
 | Configuration | Part | Testbench | Runs | CPU a run (s) | Lowest to highest (s) | CPU (s) | Model block runs (s) |
 |---|---|---|---|---|---|---|---|
-| column_adc | rows | staircase | 3 | 3,070 | 2,718 to 3,515 | 9,210 | 846 |
-| column_adc | rows | column | 26 | 194 | 165 to 230 | 5,051 | |
-| column_adc | rows | spread | 24 | 197 | 158 to 242 | 4,729 | |
-| column_adc | rows | model | 3 | 382 | 352 to 407 | 1,146 | 1,073 |
-| column_adc | rows | edge | 4 | 277 | 252 to 313 | 1,107 | |
-| column_adc | fault opa1_pair_tenth | model | 3 | 299 | 265 to 329 | 898 | 828 |
-| column_adc | rows | flow | 1 | 685 | | 685 | |
-| column_adc | rows | chain | 3 | 44 | 39 to 49 | 133 | |
-| delay_chain | rows | chain | 3 | 45 | 40 to 54 | 135 | |
-| column_adc | rows and faults | autozero, stability, noise, logic | 14 | | 0.2 to 15.9 | 91 | |
+| column_adc | rows | staircase | 3 | 4,270 | 3,980 to 4,615 | 12,810 | 1,210 |
+| column_adc | rows | column | 26 | 263 | 170 to 353 | 6,835 | |
+| column_adc | rows | spread | 24 | 220 | 173 to 283 | 5,286 | |
+| column_adc | rows | edge | 4 | 391 | 283 to 455 | 1,562 | |
+| column_adc | fault opa1_pair_tenth | model | 3 | 346 | 311 to 383 | 1,037 | 944 |
+| column_adc | rows | model | 3 | 294 | 282 to 304 | 881 | 807 |
+| column_adc | rows | flow | 1 | 626 | | 626 | |
+| column_adc | rows | chain | 3 | 63 | 60 to 67 | 189 | |
+| delay_chain | rows | chain | 3 | 49 | 42 to 52 | 145 | |
+| column_adc | rows and faults | autozero, stability, noise, logic | 14 | | 0.3 to 25.4 | 135 | |
 
-The bench runs sum to 23,185 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
-12 s. The CI before the input range repair (revision 57c2aed) summed 43,053 s, on a host of this
-machine kind about twice as slow: its column row at tt and level 1024 took 360 s inside that CI,
-against 169 s here. With the same benches, five more column rows (levels 2000 and 2047) and a row
-shorter by 16 ns, the work is about the same. The staircase's three runs take 40 % of the sum: each
-trims once (18 to 23 s), builds its model from the model testbench's block runs (271 to 289 s) and
-converts 16 rows (2,425 to 3,203 s).
+The bench runs sum to 29,506 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
+14 s. The staircase's three runs take 43 % of the sum: each trims once (31 to 41 s), builds its
+model from the model testbench's block runs (379 to 426 s) and converts 16 rows (3,555 to 4,142 s).
+The project rows at levels 2000 and 2047 added six column runs and the over-range row at level
+2000 that they replace took one away, so the change costs five column rows, about 1,200 s (the six took 1,433 s) or 4 % of
+the sum. The full-scale SNDR row reads the model testbench's own run and adds none.
+
+CPU on this host varies from run to run: the same code took 23,185 s in a CI on revision f12c143
+(with another study sharing the machine), where the column row at tt and level 1024 took 169 s
+against 239 s here. The CI before the range repair (57c2aed) summed 43,053 s on a host about twice
+as slow.
 
 The two-core figure was taken the second way that the plan allows. Two column rows at tt and level
-1024 ran side by side after that CI, each pinned by `taskset` to one of two cores, and took 155 and
-151 s of CPU with their trims, against 169 s for the same row inside the CI. Scaled by that ratio
-(0.906), the CI's 23,185 s give 10,514 s (2.9 hours) on two cores of this machine (`tools/ci_cpu.py
---scale 0.906`), over the 120 minutes that CI allows, so `ci_time` stays in `signoff/pending`.
+1024 ran side by side after that CI, each pinned by `taskset` to one of two cores, and took 162 and
+168 s of CPU with their trims, against 239 s for the same row inside the CI. Scaled by that ratio
+(0.691), the CI's 29,506 s give 10,209 s (2.8 hours) on two cores of this machine (`tools/ci_cpu.py
+--scale 0.691`), over the 120 minutes that CI allows, so `ci_time` stays in `signoff/pending`.
 
 ## Using it
 
