@@ -87,7 +87,7 @@ Xlogic cnt_clk row_sync rst_n qa qb q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q
 * mismatch samples), and tap 16 moved by up to 58 ps against a reltol 1e-5 reference.
 .options method=gear reltol=1e-4
 .tran 1n {t0+2734n} 0 0.5n
-.csparam t0={t0} level={level} vdd={vdd} vddl={vddl} tcross_rst={tcross_rst} tcross_sig={tcross_sig}
+.csparam t0={t0} level={level} vdd={vdd} vddl={vddl} tcross_rst={tcross_rst} tcross_sig={tcross_sig} tdip_sig={tdip_sig}
 
 .control
 save v(out) v(start) v(qa) v(qb) v(xcol.tap16) i(VDDA) i(VDDL) v(valid) v(flag) v(over_range)
@@ -108,7 +108,7 @@ wrdata column_row.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9
 + @n.xcol.xcomparator.xinv1_p.nsg13_hv_pmos[ids] @n.xcol.xcomparator.xinv2_p.nsg13_hv_pmos[ids]
 + v(out) v(qa) v(qb) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16)
 + v(start) v(xcol.tap16)
-print t0 level vdd vddl tcross_rst tcross_sig > column_settings.txt
+print t0 level vdd vddl tcross_rst tcross_sig tdip_sig > column_settings.txt
 
 * CPU OF THIS ROW
 rusage time tranpoints

@@ -162,12 +162,11 @@ RESET_READ = 1664e-9  # read edges, each followed by a tdc_rst pulse
 SIGNAL_READ = 2720e-9  # the row's last edge, where the next row's auto-zero starts
 OUTPUT_READ = 2728e-9  # dout and the flags half a period after the signal read
 CLEARED = 1674e-9  # start low and the chain clear ahead of the signal count start
-DIP = 40e-9  # each dip starts this long before its ramp crosses the auto-zero level
 
 
 def column(row, settings):
     """Figures of one CDS row of the column testbench, as (name, value) in print order. The settings
-    give the row start t0 and each ramp's auto-zero crossing after it."""
+    give the row start t0, each ramp's auto-zero crossing and the signal conversion's dip after it."""
     t0, level = settings["t0"], settings["level"]
     half_logic, half_analog = settings["vddl"] / 2, settings["vdd"] / 2
     time = row["time"]
@@ -208,7 +207,7 @@ def column(row, settings):
     # Each trip delay runs from the ramp's auto-zero crossing, plus the level on signal. Above the
     # input range the signal ramp returns before out rises, so that row has no signal flip and reads
     # as the logic reports it. A reset conversion without a flip leaves no row readable.
-    dip_sig = cross_sig - DIP
+    dip_sig = t0 + settings["tdip_sig"]
     flip_rst = rise(row["v(out)"], half_analog, start_rst, dip_sig)
     if flip_rst is None:
         raise MeasurementError(f"out in the reset conversion never rises through {half_analog:g} before {dip_sig:g}")
@@ -250,7 +249,8 @@ def column_run(folder):
     folder = pathlib.Path(folder)
     path = folder / "column_settings.txt"
     values = read_values(path)
-    settings = {name: need(values, name, path) for name in ("t0", "level", "vdd", "vddl", "tcross_rst", "tcross_sig")}
+    settings = {name: need(values, name, path) for name in ("t0", "level", "vdd", "vddl", "tcross_rst", "tcross_sig",
+                                                                "tdip_sig")}
     return column(read_table(folder / "column_row.txt"), settings)
 
 

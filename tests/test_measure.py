@@ -165,7 +165,7 @@ def test_column_code_follows_each_bit(tmp_path):
 def test_column_code_error_is_unsigned(tmp_path):
     folder = case(tmp_path, "column")
     (folder / "column_settings.txt").write_text("t0 = 1.6e-07\nlevel = 1.018000e+03\nvdd = 3.3\nvddl = 1.2\n"
-                                                "tcross_rst = 6.48e-07\ntcross_sig = 1.6375e-06\n")
+                                                "tcross_rst = 6.48e-07\ntcross_sig = 1.6375e-06\ntdip_sig = 1.5975e-06\n")
     found = figures(measure.column_run(folder))
     assert found["code_error_lsb"] == [3]
 
@@ -262,6 +262,23 @@ def test_column_missing_setting_fails(tmp_path):
     folder = case(tmp_path, "column")
     (folder / "column_settings.txt").write_text("t0 = 1.6e-07\nvdd = 3.3\nvddl = 1.2\n")
     with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+def test_column_without_the_dip_time_fails(tmp_path):
+    folder = case(tmp_path, "column")
+    path = folder / "column_settings.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("tdip_sig")))
+    with pytest.raises(measure.MeasurementError):
+        measure.column_run(folder)
+
+
+def test_column_reset_flip_is_sought_before_the_signal_dip(tmp_path):
+    # The reset flip lies at 648.3 ns after the row start; a dip placed ahead of it leaves no reset flip.
+    folder = case(tmp_path, "column")
+    path = folder / "column_settings.txt"
+    path.write_text(path.read_text().replace("tdip_sig = 1.597500e-06", "tdip_sig = 6.400000e-07"))
+    with pytest.raises(measure.MeasurementError, match="reset conversion"):
         measure.column_run(folder)
 
 

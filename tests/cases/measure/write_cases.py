@@ -55,6 +55,7 @@ def steps(initial, changes, width=0.02e-9):
 # At the top of the range, level 2046 has no signal flip and no signal stop, and the logic reads 2047
 # with over_range set.
 CROSS_RST, CROSS_SIG = 648e-9, 1637.5e-9  # ramp crossings of the auto-zero level after the row start
+DIP_SIG = 1597.5e-9  # the signal conversion's dip starts
 
 
 def column(folder="column", level=1024, code=1021, over_range=False):
@@ -103,7 +104,8 @@ def column(folder="column", level=1024, code=1021, over_range=False):
     columns = [(name, piecewise(points)[1](grid)) for name, points in waves.items()]
     write_table(HERE / folder / "column_row.txt", "time", grid, columns)
     write_values(HERE / folder / "column_settings.txt", {"t0": T0, "level": level, "vdd": VDD, "vddl": VDDL,
-                                                         "tcross_rst": CROSS_RST, "tcross_sig": CROSS_SIG})
+                                                         "tcross_rst": CROSS_RST, "tcross_sig": CROSS_SIG,
+                                                         "tdip_sig": DIP_SIG})
 
 
 # AUTO-ZERO
