@@ -280,7 +280,7 @@ tell them from the plan review's R1 to R3. D16 came with the full-scale rows.
      - tests/test_datasheet_plots.py (a two-level folder gives two points a corner, a garbled line
        and a short run fail); make datasheet-plots on the CI's runs; make datasheet-plots on the runs of the CI on 57c2aed drew doc/staircase.png with 16 points a corner
    * - D16
-     - Levels above 2064 - D_rst read over-range, and the full-scale tone read 29.5 dB (model, hand run at tt).
+     - Levels past 2064 - D_rst read over-range; full-scale tone 29.5 dB (model, hand run).
      - breaks full-scale rows
-     - The signal ramp leads its window by 133 LSB, which CDS adds back. No stop reads 2047.
-     - rows function_top, sndr_full_scale
+     - The signal ramp leads its window by 133 LSB, which CDS adds back; no stop reads 2047.
+     - function_top, sndr_full_scale pass (CI on ef417e4)

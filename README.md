@@ -25,7 +25,7 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 ## Results
 
 The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
-`signoff/delay_chain.toml` that the clean-clone CI ran on revision 3d5091f, with an empty HOME and a
+`signoff/delay_chain.toml` that the clean-clone CI ran on revision ef417e4, with an empty HOME and a
 copy of shared/ beside the clone. Both configurations end in SIGNOFF PASS, every planted fault is
 caught (auto-zero, model, logic and layout), and the items left in `signoff/pending` are the input
 range's margins, the plan's missed budgets, the sign-off's time and the SNDR stretch goal at ss_cold
@@ -81,7 +81,7 @@ The comparator delay spreads over 19 to 20 LSB across the corners, a little more
 leaves. At ff_hot D_0 is -1 LSB and dark levels read 1 (flag set), and at ss_cold D_0 is 18 LSB and
 the top two levels read 2047 with over_range set, both inside the function rows' 2 LSB. The delay
 also differs from column to column under mismatch: the spread testbench's 24 samples at tt read
-D_rst from 131 to 146 LSB (sigma 4.4 LSB, CI on 3d5091f), and a front-end deck of the comparator
+D_rst from 131 to 146 LSB (sigma 4.4 LSB, CI on ef417e4), and a front-end deck of the comparator
 gives 2.9 to 7.7 ns sigma over the corners, so a column can lose codes at either end. Both are
 listed in `signoff/pending` (range_margin, range_mismatch).
 
@@ -97,42 +97,43 @@ Outside CI, each on the revision its record names:
 
 ### Sign-off cost
 
-The clean-clone CI on revision 3d5091f took 4,113 s (69 minutes) on the 8 cores of the development
-machine: 3,650 s for the rows of `signoff/column_adc.toml`, 398 s for its faults, which signoff runs
-after the rows, and the rest for `signoff/delay_chain.toml` and the pytest cases. `make test` prints
-the CPU of every bench run (`tools/ci_cpu.py`) from the bench_cpu_s that each command prints from
-getrusage of itself and its simulations, with the model's block runs apart.
+The clean-clone CI on revision ef417e4 took 2,797 s (47 minutes) on the 8 cores of the development
+machine: 2,298 s for the rows of `signoff/column_adc.toml`, 435 s for its faults, which signoff runs
+after the rows, and the rest for `signoff/delay_chain.toml`, the installs and the pytest cases.
+`make test` prints the CPU of every bench run (`tools/ci_cpu.py`) from the bench_cpu_s that each
+command prints from getrusage of itself and its simulations, with the model's block runs apart.
 
 | Configuration | Part | Testbench | Runs | CPU a run (s) | Lowest to highest (s) | CPU (s) | Model block runs (s) |
 |---|---|---|---|---|---|---|---|
-| column_adc | rows | staircase | 3 | 4,270 | 3,980 to 4,615 | 12,810 | 1,210 |
-| column_adc | rows | column | 26 | 263 | 170 to 353 | 6,835 | |
-| column_adc | rows | spread | 24 | 220 | 173 to 283 | 5,286 | |
-| column_adc | rows | edge | 4 | 391 | 283 to 455 | 1,562 | |
-| column_adc | fault opa1_pair_tenth | model | 3 | 346 | 311 to 383 | 1,037 | 944 |
-| column_adc | rows | model | 3 | 294 | 282 to 304 | 881 | 807 |
-| column_adc | rows | flow | 1 | 626 | | 626 | |
-| column_adc | rows | chain | 3 | 63 | 60 to 67 | 189 | |
-| delay_chain | rows | chain | 3 | 49 | 42 to 52 | 145 | |
-| column_adc | rows and faults | autozero, stability, noise, logic | 14 | | 0.3 to 25.4 | 135 | |
+| column_adc | rows | staircase | 3 | 2,618 | 2,419 to 2,866 | 7,853 | 882 |
+| column_adc | rows | column | 26 | 159 | 124 to 193 | 4,144 | |
+| column_adc | rows | spread | 24 | 145 | 134 to 166 | 3,487 | |
+| column_adc | fault opa1_pair_tenth | model | 3 | 366 | 347 to 389 | 1,097 | 1,010 |
+| column_adc | rows | edge | 4 | 234 | 176 to 278 | 937 | |
+| column_adc | rows | model | 3 | 238 | 223 to 248 | 714 | 646 |
+| column_adc | rows | flow | 1 | 446 | | 446 | |
+| delay_chain | rows | chain | 3 | 41 | 37 to 42 | 121 | |
+| column_adc | rows | chain | 3 | 40 | 36 to 44 | 120 | |
+| column_adc | rows and faults | autozero, stability, noise, logic | 14 | | 0.2 to 21.8 | 107 | |
 
-The bench runs sum to 29,506 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
-14 s. The staircase's three runs take 43 % of the sum: each trims once (31 to 41 s), builds its
-model from the model testbench's block runs (379 to 426 s) and converts 16 rows (3,555 to 4,142 s).
-The project rows at levels 2000 and 2047 added six column runs and the over-range row at level
-2000 that they replace took one away, so the change costs five column rows, about 1,200 s (the six took 1,433 s) or 4 % of
-the sum. The full-scale SNDR row reads the model testbench's own run and adds none.
+The bench runs sum to 19,028 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
+12 s. The staircase's three runs take 41 % of the sum: each trims once (23 to 30 s), builds its
+model from the model testbench's block runs (281 to 301 s) and converts 16 rows (2,110 to 2,538 s).
+The project rows at levels 2000 and 2047 added six column runs, which took 809 s, and the
+over-range row at level 2000 that they replace took one away, so they cost five column rows, about
+680 s or 3.6 % of the sum. The full-scale SNDR row reads the model testbench's own run and adds none.
 
-CPU on this host varies from run to run: the same code took 23,185 s in a CI on revision f12c143
-(with another study sharing the machine), where the column row at tt and level 1024 took 169 s
-against 239 s here. The CI before the range repair (57c2aed) summed 43,053 s on a host about twice
-as slow.
+CPU differs between hosts and runs. On the host of the earlier runs the same code took 29,506 s in
+the CI on 3d5091f and 23,185 s in the CI on f12c143 (with another study sharing the machine), with
+239 and 169 s for the column row at tt and level 1024 against 175 s here, and the CI before the range
+repair (57c2aed) summed 43,053 s on a host about twice as slow.
 
-The two-core figure was taken the second way that the plan allows. Two column rows at tt and level
-1024 ran side by side after that CI, each pinned by `taskset` to one of two cores, and took 162 and
-168 s of CPU with their trims, against 239 s for the same row inside the CI. Scaled by that ratio
-(0.691), the CI's 29,506 s give 10,209 s (2.8 hours) on two cores of this machine (`tools/ci_cpu.py
---scale 0.691`), over the 120 minutes that CI allows, so `ci_time` stays in `signoff/pending`.
+The two-core figure was taken the second way that the plan allows. After that CI, two column rows
+ran side by side twice on this machine, each pinned by `taskset` to one of two cores; the row at tt
+and level 1024 took 214, 196, 180 and 155 s of CPU with its trim, 186 s on average against 175 s
+inside the CI. Scaled by that ratio (1.063), the CI's 19,028 s give 10,125 s (2.8 hours) on two
+cores of this machine (`tools/ci_cpu.py --scale 1.063`), over the 120 minutes that CI allows, so
+`ci_time` stays in `signoff/pending`.
 
 ## Using it
 
