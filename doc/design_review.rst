@@ -283,4 +283,4 @@ tell them from the plan review's R1 to R3. D16 came with the full-scale rows.
      - Levels past 2064 - D_rst read over-range; full-scale tone 29.5 dB (model, hand run).
      - breaks full-scale rows
      - The signal ramp leads its window by 133 LSB, which CDS adds back; no stop reads 2047.
-     - function_top, sndr_full_scale pass (CI on ef417e4)
+     - function_top, sndr_full_scale pass (CI on 865af29)

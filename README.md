@@ -25,7 +25,7 @@ q<16:1>. The column reports dout = clamp(D_sig - D_rst, 0, 2047).
 ## Results
 
 The figures below come from the whole `signoff run` on `signoff/column_adc.toml` and
-`signoff/delay_chain.toml` that the clean-clone CI ran on revision ef417e4, with an empty HOME and a
+`signoff/delay_chain.toml` that the clean-clone CI ran on revision 865af29, with an empty HOME and a
 copy of shared/ beside the clone. Both configurations end in SIGNOFF PASS, every planted fault is
 caught (auto-zero, model, logic and layout), and the items left in `signoff/pending` are the input
 range's margins, the plan's missed budgets, the sign-off's time and the SNDR stretch goal at ss_cold
@@ -81,7 +81,7 @@ The comparator delay spreads over 19 to 20 LSB across the corners, a little more
 leaves. At ff_hot D_0 is -1 LSB and dark levels read 1 (flag set), and at ss_cold D_0 is 18 LSB and
 the top two levels read 2047 with over_range set, both inside the function rows' 2 LSB. The delay
 also differs from column to column under mismatch: the spread testbench's 24 samples at tt read
-D_rst from 131 to 146 LSB (sigma 4.4 LSB, CI on ef417e4), and a front-end deck of the comparator
+D_rst from 131 to 146 LSB (sigma 4.4 LSB, CI on 865af29), and a front-end deck of the comparator
 gives 2.9 to 7.7 ns sigma over the corners, so a column can lose codes at either end. Both are
 listed in `signoff/pending` (range_margin, range_mismatch).
 
@@ -97,43 +97,46 @@ Outside CI, each on the revision its record names:
 
 ### Sign-off cost
 
-The clean-clone CI on revision ef417e4 took 2,797 s (47 minutes) on the 8 cores of the development
-machine: 2,298 s for the rows of `signoff/column_adc.toml`, 435 s for its faults, which signoff runs
+The clean-clone CI on revision 865af29 took 3,279 s (55 minutes) on the 8 cores of the development
+machine: 2,937 s for the rows of `signoff/column_adc.toml`, 296 s for its faults, which signoff runs
 after the rows, and the rest for `signoff/delay_chain.toml`, the installs and the pytest cases.
 `make test` prints the CPU of every bench run (`tools/ci_cpu.py`) from the bench_cpu_s that each
 command prints from getrusage of itself and its simulations, with the model's block runs apart.
 
 | Configuration | Part | Testbench | Runs | CPU a run (s) | Lowest to highest (s) | CPU (s) | Model block runs (s) |
 |---|---|---|---|---|---|---|---|
-| column_adc | rows | staircase | 3 | 2,618 | 2,419 to 2,866 | 7,853 | 882 |
-| column_adc | rows | column | 26 | 159 | 124 to 193 | 4,144 | |
-| column_adc | rows | spread | 24 | 145 | 134 to 166 | 3,487 | |
-| column_adc | fault opa1_pair_tenth | model | 3 | 366 | 347 to 389 | 1,097 | 1,010 |
-| column_adc | rows | edge | 4 | 234 | 176 to 278 | 937 | |
-| column_adc | rows | model | 3 | 238 | 223 to 248 | 714 | 646 |
-| column_adc | rows | flow | 1 | 446 | | 446 | |
-| delay_chain | rows | chain | 3 | 41 | 37 to 42 | 121 | |
-| column_adc | rows | chain | 3 | 40 | 36 to 44 | 120 | |
-| column_adc | rows and faults | autozero, stability, noise, logic | 14 | | 0.2 to 21.8 | 107 | |
+| column_adc | rows | staircase | 3 | 3,347 | 3,094 to 3,660 | 10,040 | 1,190 |
+| column_adc | rows | column | 26 | 200 | 150 to 254 | 5,187 | |
+| column_adc | rows | spread | 24 | 192 | 171 to 204 | 4,604 | |
+| column_adc | rows | edge | 4 | 273 | 203 to 321 | 1,092 | |
+| column_adc | rows | model | 3 | 325 | 315 to 334 | 974 | 896 |
+| column_adc | fault opa1_pair_tenth | model | 3 | 267 | 263 to 272 | 800 | 730 |
+| column_adc | rows | flow | 1 | 575 | | 575 | |
+| column_adc | rows | chain | 3 | 42 | 40 to 44 | 127 | |
+| delay_chain | rows | chain | 3 | 32 | 29 to 35 | 96 | |
+| column_adc | rows and faults | autozero, stability, noise, logic | 14 | | 0.3 to 18.7 | 101 | |
 
-The bench runs sum to 19,028 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
-12 s. The staircase's three runs take 41 % of the sum: each trims once (23 to 30 s), builds its
-model from the model testbench's block runs (281 to 301 s) and converts 16 rows (2,110 to 2,538 s).
-The project rows at levels 2000 and 2047 added six column runs, which took 809 s, and the
+The bench runs sum to 23,595 s of CPU and the checks that run alone (DRC, LVS, extraction, lock) to
+7 s. The staircase's three runs take 43 % of the sum: each trims once (22 to 34 s), builds its
+model from the model testbench's block runs (373 to 415 s) and converts 16 rows (2,682 to 3,232 s).
+The project rows at levels 2000 and 2047 added six column runs, which took 973 s, and the
 over-range row at level 2000 that they replace took one away, so they cost five column rows, about
-680 s or 3.6 % of the sum. The full-scale SNDR row reads the model testbench's own run and adds none.
+815 s or 3.5 % of the sum. The full-scale SNDR row reads the model testbench's own run and adds none.
 
-CPU differs between hosts and runs. On the host of the earlier runs the same code took 29,506 s in
-the CI on 3d5091f and 23,185 s in the CI on f12c143 (with another study sharing the machine), with
-239 and 169 s for the column row at tt and level 1024 against 175 s here, and the CI before the range
-repair (57c2aed) summed 43,053 s on a host about twice as slow.
+CPU differs between runs on one host as much as between hosts. The same code took 19,028 s of CPU
+in the CI on ef417e4 on this machine an hour earlier, and inside this CI the column rows at tt took
+240 to 254 s while they ran beside the staircase and 156 to 158 s later on. On the host of the
+earlier runs it took 29,506 s (CI on 3d5091f), and the CI before the range repair (57c2aed) summed
+43,053 s on a host about twice as slow.
 
 The two-core figure was taken the second way that the plan allows. After that CI, two column rows
 ran side by side twice on this machine, each pinned by `taskset` to one of two cores; the row at tt
-and level 1024 took 214, 196, 180 and 155 s of CPU with its trim, 186 s on average against 175 s
-inside the CI. Scaled by that ratio (1.063), the CI's 19,028 s give 10,125 s (2.8 hours) on two
-cores of this machine (`tools/ci_cpu.py --scale 1.063`), over the 120 minutes that CI allows, so
-`ci_time` stays in `signoff/pending`.
+and level 1024 took 159, 143, 141 and 146 s of CPU with its trim, 147 s on average against 252 s
+inside the CI. Scaled by that ratio (0.584), the CI's 23,595 s give 6,896 s (1.9 hours) on two
+cores of this machine (`tools/ci_cpu.py --scale 0.584`), 4 % under the 120 minutes that CI allows.
+The same measurement after the CI on ef417e4 (pinned rows 155 to 214 s against 175 s inside it)
+gave 10,125 s (2.8 hours), so the two estimates lie on both sides of the limit, and no whole CI
+has run on two cores. `ci_time` stays in `signoff/pending`.
 
 ## Using it
 

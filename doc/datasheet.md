@@ -85,7 +85,7 @@ within the window as long as D_0 lies between 0 and 17 LSB. A level whose signal
 stop reads 2047 with over_range set.
 
 The comparator delay spreads by about 9 ns over the corners, slightly more than the window leaves.
-The figures below are the column testbench's at levels 0 to 2047 in the CI on revision ef417e4
+The figures below are the column testbench's at levels 0 to 2047 in the CI on revision 865af29
 (schematic with the extracted chain).
 
 | Corner | D_rst (LSB) | D_0 (LSB) | Level 0 reads | Level 2047 reads |
@@ -108,7 +108,7 @@ Each figure names its source: the transistor schematic (junction areas and estim
 with the extracted delay chain, the drawn chain alone, or the model fed by block runs at the corner.
 The column's configuration stays SIGNOFF OPEN while any item of signoff/pending fails.
 
-All figures come from the clean-clone CI run on revision ef417e4 (`signoff run` on
+All figures come from the clean-clone CI run on revision 865af29 (`signoff run` on
 signoff/column_adc.toml and signoff/delay_chain.toml, both SIGNOFF PASS). The delay chain is its
 extracted layout (capacitance only) and every other block a schematic.
 

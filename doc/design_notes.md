@@ -302,7 +302,7 @@ models at 85 C and ff models at -40 C, each at its corner's supplies.
   than one inside the range. The column testbench reads levels 0 and 2047 within 1 LSB at all three
   corners and at tt, ss and ff models at -40 and 85 C (hand runs), with the signal code of level 0
   from -1 LSB (ff_hot, where dark levels read 1) to 18 LSB (ss_cold, where the top two levels read
-  2047 with over_range set). The CI on ef417e4 read every level of the function rows and levels 2000
+  2047 with over_range set). The CI on 865af29 read every level of the function rows and levels 2000
   and 2047 within 1 LSB, and the model 64.0, 62.8 and 62.4 dB for the full-scale tone.
 - **A hold below the trip cut the spread for the reset conversion alone.** With the ramp held 8 LSB
   below its auto-zero level for 200 ns after each dip, OPA1 settled into its linear range and the
@@ -324,7 +324,7 @@ models at 85 C and ff models at -40 C, each at its corner's supplies.
   clamp, almost all of it between OPA2's zero crossing and out. The output stage lies outside both
   auto-zero loops, its small mirrors set its trip point, and OPA2's output moves slowly through that
   point. In the whole column the spread testbench's 24 samples at tt read D_rst from 131 to 146 LSB
-  (sigma 4.4 LSB, CI on ef417e4). CDS cancels it within a column, but columns away from the nominal
+  (sigma 4.4 LSB, CI on 865af29). CDS cancels it within a column, but columns away from the nominal
   lose codes at one end of the range. It is listed in signoff/pending.
 - **Longer output-stage mirrors cut that spread in a study.** On the comparator with the
   matched-device clip, the sink mirror went from 0.5/0.45 and 2/0.45 um to 1/2.5 um (one finger) and
